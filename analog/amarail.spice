@@ -1,0 +1,4 @@
+* top placeholder
+.subckt amarail a b
+xb a b bias
+.ends

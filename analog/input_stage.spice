@@ -1,0 +1,4 @@
+* placeholder
+.subckt input_stage a b
+r1 a b 1k
+.ends

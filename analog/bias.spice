@@ -1,4 +1,37 @@
-* placeholder
-.subckt bias a b
-r1 a b 1k
-.ends
+* Amarail bias distribution
+.subckt bias VDDA VSSA IBIAS VBN VBNC VBP VBPC VSW IREF_SQ IABP IABN
+
+* IBIAS diode
+* Half a unit at 5 uA has the unit's current density, so VBN is the 10 uA unit
+* gate. The rppd carries no DC and filters the gate line with its wire load.
+xmin IBIAS IBIAS VSSA VSSA sg13_hv_nmos w=20u l=20u ng=2
+xcw1 VBN VSSA cparasitic c=50f
+xrbn IBIAS VBN VSSA rppd w=1u l=10u
+
+* PMOS unit reference
+xmnp VBP VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
+xmp VBP VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
+xcw2 VBP VSSA cparasitic c=50f
+
+* NMOS cascode reference
+xmpc VBNC VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
+xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=10u l=20u
+
+* PMOS cascode reference
+xmnpc VBPC VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
+xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=10u l=20u
+
+* Square-root loop reference
+xmsq IREF_SQ VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
+
+* Class-AB stack currents
+xmabn IABN VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
+xmabp IABP VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
+
+* Switch reference at VDDA/2
+* Two equal PMOS diodes, each in its own well at its source, split VDDA
+* exactly in half at about 1 uA.
+xmsw1 VSW VSW VDDA VDDA sg13_hv_pmos w=0.5u l=20u
+xmsw2 VSSA VSSA VSW VSW sg13_hv_pmos w=0.5u l=20u
+xcw3 VSW VSSA cparasitic c=20f
+.ends bias

@@ -14,12 +14,13 @@ xmp VBP VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
 xcw2 VBP VSSA cparasitic c=50f
 
 * NMOS cascode reference
+* Narrow diodes leave about 0.3 V across the folding sources below the cascodes.
 xmpc VBNC VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
-xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=10u l=20u
+xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=2u l=3u
 
 * PMOS cascode reference
 xmnpc VBPC VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
-xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=10u l=20u
+xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=2u l=1.5u
 
 * Square-root loop reference
 xmsq IREF_SQ VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4

@@ -10,8 +10,8 @@ xmn2 DNM INN_INT ntail VSSA sg13_hv_nmos w=14u l=8u ng=2
 * P pair
 * W/L scaled from the N pair by uCox/n, so both single-pair ends give equal gm.
 * Each device sits in its own well at the tail to avoid body effect at low VCM.
-xmp1 DPP INP_INT ptail ptail sg13_hv_pmos w=60u l=8u ng=6
-xmp2 DPM INN_INT ptail ptail sg13_hv_pmos w=60u l=8u ng=6
+xmp1 DPP INP_INT ptail ptail sg13_hv_pmos w=68u l=8u ng=4
+xmp2 DPM INN_INT ptail ptail sg13_hv_pmos w=68u l=8u ng=4
 
 * Ib7, N tail
 * Four 10 uA units. The series device opens the tail in P-only mode.

@@ -1,4 +1,33 @@
-* placeholder
-.subckt output_stage a b
-r1 a b 1k
+* Amarail class-AB output stage and its bias stacks
+.subckt output_stage VDDA VSSA GP GN OUT MCP MCN IABP IABN VABP VABN
+
+* output pair
+* six times the stack replicas for about 60 uA quiescent current.
+* Both see the full supply, so L is 0.5 um (P) and 0.6 um (N).
+xm1 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.5u ng=6
+xm2 OUT GN VSSA VSSA sg13_hv_nmos w=24u l=0.6u ng=4
+
+* Miller capacitors
+* 1.1 pF each, bottom plate on OUT
+xc1 MCP OUT cap_cmim w=27u l=27u
+xc2 MCN OUT cap_cmim w=27u l=27u
+
+* PMOS bias stack
+* one output finger, then half the class-AB PMOS
+xm3 PS PS VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1
+xm4 IABP IABP PS VDDA sg13_hv_pmos w=30u l=1u ng=3
+* strap, no DC current
+xr1 IABP VABP VSSA rppd w=2u l=0.5u
+
+* NMOS bias stack
+* one output finger, then half the class-AB NMOS
+xm5 NS NS VSSA VSSA sg13_hv_nmos w=6u l=0.6u ng=1
+xm6 IABN IABN NS VSSA sg13_hv_nmos w=15u l=1u ng=3
+* strap, no DC current
+xr2 IABN VABN VSSA rppd w=2u l=0.5u
+
+* wire loads
+xcw1 GP 0 cparasitic c=30f
+xcw2 GN 0 cparasitic c=30f
+xcw3 OUT 0 cparasitic c=50f
 .ends

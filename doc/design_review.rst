@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn,
+by working concrete cases through it by hand. A second reading of the plan
+added two cases on the pair override and the test scan. The table keeps every
+finding with its failing case, severity, fix, and the bench or run that now
+covers it. Figures in the failing cases are hand estimates from the process
+specification and the kit's model cards unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - blocker
+     - Square-law sizing put the input devices at an inversion coefficient of
+       about 2 with 2.5 uA each, so the balance gm was about 75 uS instead of
+       115 uS and the UGF fell under 4 MHz. Sizing for 115 uS at IC 0.5 made
+       the single-pair ends 1.37 times the balance.
+     - Iref of 10 uA (IBIAS doubled in the bias block), pairs at IC about 10
+       at the balance point, P pair scaled for equal gm at both ends, Cc about
+       2.2 pF. The square-root loop devices' inversion is the flattening knob.
+     - openloop, 50 mV steps, every corner
+   * - DR-2
+     - blocker
+     - Folding sources of L = 4 um at 30 uA added 2.3 mV (1 sigma) of offset,
+       so the 3-sigma offset at mid-rail came to 7.9 to 8.9 mV against 7.5 mV.
+       The term does not depend on overdrive or width.
+     - NMOS folding sources at L = 20 um, PMOS mirror about 10 um.
+     - offset with 50 fixed seeds
+   * - DR-3
+     - blocker
+     - An open-loop bench closed through the inductor alone holds OUT at VCM,
+       so at VCM = 0.1 V the output NMOS sits in triode and the measured UGF
+       ratio is about 0.25, a bench fault.
+     - A source of VCM - VDDA/2 in series with the inductor keeps OUT at
+       mid-supply while both inputs sit at VCM.
+     - openloop prints out_dev_mv, bounded as a goal
+   * - DR-4
+     - major
+     - VSW tracking VTN sat near 1.33 V at tt, so mid-rail was N-only and the
+       mid-rail offset and loop figures saw one pair only.
+     - VSW is a divider at VDDA/2, the centre of the window where both pairs
+       have headroom at every corner.
+     - openloop prints lowest_ugf_cm_mv, bounded to 150 mV as a goal
+   * - DR-5
+     - major
+     - The loop was measured at mid-supply only, while the sine passes the
+       single-pair regions where the UGF is highest and the margin lowest.
+     - Loop gain at 0.3 V, mid-supply and VDDA-0.3 V, lowest UGF and margin.
+     - loop, every corner
+   * - DR-6
+     - major
+     - The THD budget assumed 10% gm ripple and 55 dB of loop gain. The
+       square-law sizing gave 17 to 19% and 51 dB, -65.5 dB at ff_hot.
+     - Budget redone for the DR-1 sizing, about -71 dB.
+     - thd, every corner
+   * - DR-7
+     - major
+     - PONLY moved only VSW. With the current switch in triode the N tail sat
+       at M122's diode and the N pair still conducted at the mid tap, so the
+       P-only reading was partly the N pair's.
+     - PONLY also opens Ib7 and grounds the M122 mirror input, so IN = 0 and
+       the loop gives IP = 4 Iref. NONLY wins when both are asserted.
+     - tscan prints the deselected pair's tail current at every judged step,
+       bounded as a goal
+   * - DR-8
+     - major
+     - Only OUT reached the bus, so the tester read tap plus offset. The tap
+       moves by several mV with the enable switches and the rppd spread,
+       against a pair offset of about 1 mV.
+     - A BUS_IN gate from INP_INT to TBUS. The tester takes output less input
+       through the same gate.
+     - tscan, test_scan row
+   * - DR-9
+     - major
+     - An asynchronous reset at the high tap dropped TAP2, FB_EN and PIN_OFF
+       together, so the pin gate could close while the tap gate was still
+       closed, tying the 3.0 V tap to INP at 0.1 V (about 0.7 mA).
+     - Interlocks after the level shifters: pin gates close only while every
+       tap and feedback line is low, and through one extra delay stage.
+     - tscan drops every line at once at the high tap and prints the charge
+       through INP, bounded as a goal
+   * - DR-10
+     - major
+     - Lengths of 0.6 um (N) and 0.5 um (P) are the condition for the kit's
+       3.3 V gate rating, and VDDA reaches 3.6 V.
+     - Those lengths on every device that can see the full supply. The
+       datasheet will list the devices and state the exposure of up to 0.3 V.
+     - not covered yet: the operating-point table of gate voltages at ff_hot
+       comes with the datasheet
+   * - DR-11
+     - minor
+     - The noise estimate of 23 nV/rtHz left out the folding sources.
+     - Estimate corrected to about 35 nV/rtHz. The 30 nV/rtHz stretch row is
+       expected to stay unmet and is printed.
+     - noise, every corner
+   * - SR-1
+     - major
+     - PONLY grounded the M122 mirror input but left VSW at 1.65 V, so at the
+       mid tap the current switch conducted in reverse and tied the N tail
+       towards VSSA. A run of the input stage alone at tt with the plan's
+       override drew 139 uA in the N pair where none should flow.
+     - PONLY also pulls the switch gate to VSSA, behind the same series gate
+       that cuts VSW off for NONLY. The same run then gives 0 uA in the N pair
+       and 40 uA in the P pair.
+     - tscan tail-current goals at the mid tap
+   * - SR-2
+     - major
+     - The test_scan row compares the bus reading with the amplifier's own
+       output less input, so it passes with the overrides swapped or with no
+       pair working at all.
+     - tscan also reads both pairs' tail currents at each judged single-pair
+       step. The deselected pair must carry under 2 uA and the selected pair
+       32 to 48 uA (4 Iref is 40 uA).
+     - tscan goals tail_off_ua, tail_on_min_ua and tail_on_max_ua

@@ -1,0 +1,31 @@
+# Design failures
+
+Each note gives what failed, the run that showed it, its cause and the fix.
+
+## P-tail limiter conducted backwards
+
+In P-only mode the P pair drew 67 uA instead of 40 uA (input stage alone, tt,
+mid tap, operating point). M126 had its gate at VSSA, so it conducted in both
+directions. Once M123 gave more than Ib6, the excess flowed back through M126
+into the P tail and nothing capped IP. M126 is now diode-connected from the P
+tail to the limiter node, so it turns off when the limiter node rises above the
+tail, and IP stops at Ib2 (40.1 uA in the same run).
+
+## PONLY left the current switch on
+
+With the override as first planned, PONLY grounded the M122 mirror input but
+left the switch gate at VSW. At the mid tap the switch conducted in reverse and
+the N pair drew 139 uA (input stage alone, tt, PONLY asserted). PONLY now also
+pulls the switch gate to VSSA behind the series gate that cuts off VSW. The N
+pair then carries nothing and the P pair 40 uA.
+
+## Single-pair ends unequal in gm
+
+With the P pair at W = 40 um the N-only end had 1.18 times the mid-rail gm
+and the P-only end 0.95 times (input stage alone, tt, DC sweep of VCM). At
+IN = 0 the square-root loop gives IP of about 3.5 Iref rather than 4 Iref,
+because M125 at zero current still has a gate voltage well above the square
+law's. The P pair was widened to 60 um, which put both ends at 1.09 to 1.10
+times the mid-rail gm at tt. In the whole amplifier the P-only end then still
+had 0.95 times the mid-rail UGF (openloop, tt), so the P pair went to 68 um,
+which holds the UGF within 0.977 to 1.029 of its mid-rail value at tt.

@@ -8,10 +8,11 @@ xmn1 DNP INP_INT ntail VSSA sg13_hv_nmos w=14u l=8u ng=2
 xmn2 DNM INN_INT ntail VSSA sg13_hv_nmos w=14u l=8u ng=2
 
 * P pair
-* W/L scaled from the N pair by uCox/n, so both single-pair ends give equal gm.
+* W/L set for equal gm at both single-pair ends. L = 4 um keeps the pair's fT
+* well above the UGF.
 * Each device sits in its own well at the tail to avoid body effect at low VCM.
-xmp1 DPP INP_INT ptail ptail sg13_hv_pmos w=68u l=8u ng=4
-xmp2 DPM INN_INT ptail ptail sg13_hv_pmos w=68u l=8u ng=4
+xmp1 DPP INP_INT ptail ptail sg13_hv_pmos w=34u l=4u ng=2
+xmp2 DPM INN_INT ptail ptail sg13_hv_pmos w=34u l=4u ng=2
 
 * Ib7, N tail
 * Four 10 uA units. The series device opens the tail in P-only mode.

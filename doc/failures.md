@@ -29,3 +29,14 @@ law's. The P pair was widened to 60 um, which put both ends at 1.09 to 1.10
 times the mid-rail gm at tt. In the whole amplifier the P-only end then still
 had 0.95 times the mid-rail UGF (openloop, tt), so the P pair went to 68 um,
 which holds the UGF within 0.977 to 1.029 of its mid-rail value at tt.
+
+## Phase margin lost where the P pair works
+
+In the whole amplifier the follower's phase margin was 48.5 degrees at
+mid-supply and 53 degrees at 0.3 V, against 68 degrees where only the N pair
+works (loop, tt), and a 50 mV step overshot by 28% (step, tt). The P pair at
+68/8 um had a gate capacitance of about 0.55 pF a device, which put its fT near
+12 MHz and loaded its tail node heavily, so the common-mode part of the signal
+reached the summing stage late. The P pair was cut to 34/4 um at the same W/L.
+The lowest margin rose to 57.5 degrees and the overshoot fell to 16.5%, with
+the mid-rail offset spread unchanged (sigma 1.38 mV over 50 seeds).

@@ -8,9 +8,10 @@ xm1 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.5u ng=6
 xm2 OUT GN VSSA VSSA sg13_hv_nmos w=24u l=0.6u ng=4
 
 * Miller capacitors
-* 1.1 pF each, bottom plate on OUT
-xc1 MCP OUT cap_cmim w=27u l=27u
-xc2 MCN OUT cap_cmim w=27u l=27u
+* about 1.25 pF each, bottom plate on OUT. Sized up from 1.1 pF for phase
+* margin at ff_hot, where the P pair works.
+xc1 MCP OUT cap_cmim w=29u l=29u
+xc2 MCN OUT cap_cmim w=29u l=29u
 
 * PMOS bias stack
 * one output finger, then half the class-AB PMOS
@@ -27,7 +28,7 @@ xm6 IABN IABN NS VSSA sg13_hv_nmos w=15u l=1u ng=3
 xr2 IABN VABN VSSA rppd w=2u l=0.5u
 
 * wire loads
-xcw1 GP 0 cparasitic c=30f
-xcw2 GN 0 cparasitic c=30f
-xcw3 OUT 0 cparasitic c=50f
+xcw1 GP VSSA cparasitic c=30f
+xcw2 GN VSSA cparasitic c=30f
+xcw3 OUT VSSA cparasitic c=50f
 .ends

@@ -40,6 +40,6 @@ xr1 DNP MCP VSSA rppd w=2u l=0.5u
 xr2 DPP MCN VSSA rppd w=2u l=0.5u
 
 * wire loads
-xcw1 MCP 0 cparasitic c=20f
-xcw2 MCN 0 cparasitic c=20f
+xcw1 MCP VSSA cparasitic c=20f
+xcw2 MCN VSSA cparasitic c=20f
 .ends

@@ -40,3 +40,13 @@ works (loop, tt), and a 50 mV step overshot by 28% (step, tt). The P pair at
 reached the summing stage late. The P pair was cut to 34/4 um at the same W/L.
 The lowest margin rose to 57.5 degrees and the overshoot fell to 16.5%, with
 the mid-rail offset spread unchanged (sigma 1.38 mV over 50 seeds).
+
+## Phase margin at ff_hot
+
+With 2 x 1.1 pF of Miller capacitance the follower's lowest phase margin was
+53.9 degrees at ff_hot (loop, mid-supply), against 55 degrees. The output
+pole, about 13 MHz with 60 uA in the output pair and 12 pF of load, sits too
+close to a 5 MHz UGF there. Each capacitor was raised to about 1.25 pF. The
+lowest margin became 58.5 degrees at ff_hot and 61.4 degrees at tt, and the
+lowest loop UGF 4.38 MHz at ff_hot (loop, stand-in test multiplexer of pass
+gates while the real one was being built).

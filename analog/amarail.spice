@@ -10,9 +10,10 @@ xbias VDDA VSSA IBIAS vbn vbnc vbp vbpc vsw iref_sq iabp iabn bias
 xin VDDA VSSA inp_int inn_int dnp dnm dpp dpm vbn vbnc vbp vbpc vsw iref_sq
 + nonly_hv nonly_hv_b ponly_hv ponly_hv_b input_stage
 
-xsum VDDA VSSA dnp dnm dpp dpm vbn vbnc vbp vbpc vabp vabn gp gn mcp mcn summing_stage
+* MCP, MCN are the fold nodes and VABP, VABN the stack nodes, so those ports share nets
+xsum VDDA VSSA dnp dnm dpp dpm vbn vbnc vbp vbpc iabp iabn gp gn dnp dpp summing_stage
 
-xout VDDA VSSA gp gn OUT mcp mcn iabp iabn vabp vabn output_stage
+xout VDDA VSSA gp gn OUT dnp dpp iabp iabn iabp iabn output_stage
 
 * Wire loads between blocks
 xcw1 vbn VSSA cparasitic c=100f

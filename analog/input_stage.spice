@@ -54,9 +54,11 @@ xm123 limit sqrt_h VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
 * Ib6 takes what M123 gives and M126 takes the rest from the P tail, so
 * IP = I(M123) up to Ib2 = 4 Iref. M126 is diode-connected so it never
 * conducts back into the tail: with its gate grounded, the excess of M123
-* flowed into the P pair and IP reached 67 uA in P-only mode.
+* flowed into the P pair and IP reached 67 uA in P-only mode. Its well sits at
+* VDDA: at the low tap the limiter node rises above the tail, and a well at the
+* tail forward-biased the drain junction and added 18 uA to IP.
 xmib6 limit VBN VSSA VSSA sg13_hv_nmos w=160u l=20u ng=16
-xm126 limit limit ptail ptail sg13_hv_pmos w=20u l=1u ng=2
+xm126 limit limit ptail VDDA sg13_hv_pmos w=20u l=1u ng=2
 
 * Pair override
 * A series gate cuts VSW off while either override holds the switch gate low.

@@ -17,15 +17,13 @@ xc2 MCN OUT cap_cmim w=29u l=29u
 * one output finger, then half the class-AB PMOS
 xm3 PS PS VDDA VDDA sg13_hv_pmos w=10u l=0.5u ng=1
 xm4 IABP IABP PS VDDA sg13_hv_pmos w=30u l=1u ng=3
-* strap, no DC current
-xr1 IABP VABP VSSA rppd w=2u l=0.5u
+* IABP is VABP, joined in the top level
 
 * NMOS bias stack
 * one output finger, then half the class-AB NMOS
 xm5 NS NS VSSA VSSA sg13_hv_nmos w=6u l=0.6u ng=1
 xm6 IABN IABN NS VSSA sg13_hv_nmos w=15u l=1u ng=3
-* strap, no DC current
-xr2 IABN VABN VSSA rppd w=2u l=0.5u
+* IABN is VABN, joined in the top level
 
 * wire loads
 xcw1 GP VSSA cparasitic c=30f

@@ -34,10 +34,9 @@ xm11 DPM VBN VSSA VSSA sg13_hv_nmos w=160u l=20u ng=16
 xm12 DPP VBN VSSA VSSA sg13_hv_nmos w=160u l=20u ng=16
 
 * Miller taps
-* Short straps bring the output-branch fold nodes out to the Miller capacitors.
-* They carry no DC current, so they add no offset.
-xr1 DNP MCP VSSA rppd w=2u l=0.5u
-xr2 DPP MCN VSSA rppd w=2u l=0.5u
+* MCP and MCN are the output-branch fold nodes DNP and DPP, joined in the top
+* level. Short rppd straps here made the operating point fail, because a short
+* rppd saturates under the large voltages of the first Newton steps.
 
 * wire loads
 xcw1 MCP VSSA cparasitic c=20f

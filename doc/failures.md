@@ -50,3 +50,34 @@ close to a 5 MHz UGF there. Each capacitor was raised to about 1.25 pF. The
 lowest margin became 58.5 degrees at ff_hot and 61.4 degrees at tt, and the
 lowest loop UGF 4.38 MHz at ff_hot (loop, stand-in test multiplexer of pass
 gates while the real one was being built).
+
+## Operating point of the whole circuit not found
+
+With the test multiplexer in place, ngspice found no operating point for any
+bench whose input sat at mid-supply (every tt bench but follow and step failed
+with "timestep too small" after gmin and source stepping). The blocks each
+converged alone. Four changes, each tried by bisecting the netlist, brought
+it back:
+- The level shifters were latches held in reset by a latching VDDD detector.
+  Both are bistable, so they are now ratioed shifters (a weak PMOS load against
+  an input NMOS in series with an NMOS gated by VDDD), which also give a low
+  output while VDDD is absent.
+- The interlock waited on the actual gate drives of the other switches, which
+  closed loops through the logic. It is now feed-forward from the shifted
+  lines, with the delay stage still holding the pin gates' closing back.
+- The idle ladder floated between two open switches. The bottom device is now
+  always on, so the ladder sits at VSSA through its resistors.
+- Short rppd straps joined ports that are one net (MCP to DNP, VABP to IABP).
+  They are gone, and the nets are joined in the top level.
+Even so, gmin stepping still fails and source stepping needs a 1e10 Ohm shunt
+on every node, so the sign-off options carry rshunt=1e10 and skip gmin
+stepping. The open-loop bench then runs in 170 s at tt instead of 520 s.
+
+## Bus reading off by 10 mV at the low tap in P-only mode
+
+The test scan read 9.97 mV of error at the low tap with PONLY, and the P pair
+carried 57.9 uA instead of 40 uA (tscan, tt). M126 had its well at the P tail.
+With PONLY at the low tap the limiter node rose well above the tail and
+forward-biased M126's drain junction, which fed 18 uA into the P pair and
+disturbed the input. M126's well now sits at VDDA. The error fell to 0.008 mV
+and the selected pair carries 39.9 to 40.3 uA.

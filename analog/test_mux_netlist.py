@@ -5,10 +5,10 @@ from pathlib import Path
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).with_name("test_mux.spice"))
 P = dict(  # tunables
-    ls_n="w=4u l=0.6u", ls_p="w=0.3u l=30u",
+    ls_n="w=6u l=0.6u", ls_p="w=0.5u l=10u",
     soft_n="w=0.3u l=8u", soft_p="w=0.3u l=4u",
-    dly_n="w=0.3u l=60u", dly_c="w=12u l=12u",
-    drv_n="w=0.3u l=1u", drv_p="w=0.3u l=1u",
+    dly_n="w=0.5u l=10u", dly_c="w=12u l=12u",
+    drv_n="w=2u l=0.6u", drv_p="w=4u l=0.5u",
 )
 
 lines = []
@@ -61,7 +61,7 @@ lines_in = [("LADDER_EN", "ladder_en"), ("TAP0", "tap0"), ("TAP1", "tap1"), ("TA
 out("* Level shifters VDDD to VDDA")
 out("* Ratioed, so every node has one DC solution. The pull-down needs both the input and")
 out("* VDDD, so the output stays low while VDDD is absent or below a threshold. Each line")
-out("* draws about 2 uA only while it is high.")
+out("* draws about 10 uA only while it is high.")
 for port, sig in lines_in:
     p = f"ls_{sig}"
     out(f"* {port}")
@@ -115,8 +115,8 @@ out(f"xdly_c pin_dly_b VSSA cap_cmim {P['dly_c']}".ljust(62) + " $ delay")
 inv("dly_i", "pin_dly_b", "pin_dly")
 nand("main", ["soft_gn", "pin_dly"], "main_b")
 inv("main_i", "main_b", "main")
-inv("pin_dp", "main", "pin_gp", n=P["drv_n"], p=P["drv_p"], note="weak driver, slow edges")
-inv("pin_dn", "main_b", "pin_gn", n=P["drv_n"], p=P["drv_p"], note="weak driver, slow edges")
+inv("pin_dp", "main", "pin_gp", n=P["drv_n"], p=P["drv_p"], note="pin gate driver")
+inv("pin_dn", "main_b", "pin_gn", n=P["drv_n"], p=P["drv_p"], note="pin gate driver")
 out()
 
 out("* Switches")

@@ -41,14 +41,15 @@ specification and the kit's model cards unless a run is named.
        ratio is about 0.25, a bench fault.
      - A source of VCM - VDDA/2 in series with the inductor keeps OUT at
        mid-supply while both inputs sit at VCM.
-     - openloop prints out_dev_mv, bounded as a goal
+     - openloop prints out_dev_mv, bounded by the row openloop_out_centred
    * - DR-4
      - major
      - VSW tracking VTN sat near 1.33 V at tt, so mid-rail was N-only and the
        mid-rail offset and loop figures saw one pair only.
      - VSW is a divider at VDDA/2, the centre of the window where both pairs
        have headroom at every corner.
-     - openloop prints lowest_ugf_cm_mv, bounded to 150 mV as a goal
+     - openloop prints lowest_ugf_cm_mv, bounded to 150 mV by the row
+       openloop_balance_centred
    * - DR-5
      - major
      - The loop was measured at mid-supply only, while the sine passes the
@@ -69,7 +70,7 @@ specification and the kit's model cards unless a run is named.
      - PONLY also opens Ib7 and grounds the M122 mirror input, so IN = 0 and
        the loop gives IP = 4 Iref. NONLY wins when both are asserted.
      - tscan prints the deselected pair's tail current at every judged step,
-       bounded as a goal
+       bounded by the row tscan_deselected_tail
    * - DR-8
      - major
      - Only OUT reached the bus, so the tester read tap plus offset. The tap
@@ -85,8 +86,9 @@ specification and the kit's model cards unless a run is named.
        closed, tying the 3.0 V tap to INP at 0.1 V (about 0.7 mA).
      - Interlocks after the level shifters: pin gates close only while every
        tap and feedback line is low, and through one extra delay stage.
-     - tscan drops every line at once at the high tap and prints the charge
-       through INP, bounded as a goal
+     - tscan drops every line at once at the high tap and prints the peak
+       current and the charge through INP, bounded by the rows reset_inp_peak
+       and reset_inp_charge
    * - DR-10
      - major
      - Lengths of 0.6 um (N) and 0.5 um (P) are the condition for the kit's
@@ -110,7 +112,7 @@ specification and the kit's model cards unless a run is named.
      - PONLY also pulls the switch gate to VSSA, behind the same series gate
        that cuts VSW off for NONLY. The same run then gives 0 uA in the N pair
        and 40 uA in the P pair.
-     - tscan tail-current goals at the mid tap
+     - tscan tail-current rows, every corner
    * - SR-2
      - major
      - The test_scan row compares the bus reading with the amplifier's own
@@ -119,4 +121,5 @@ specification and the kit's model cards unless a run is named.
      - tscan also reads both pairs' tail currents at each judged single-pair
        step. The deselected pair must carry under 2 uA and the selected pair
        32 to 48 uA (4 Iref is 40 uA).
-     - tscan goals tail_off_ua, tail_on_min_ua and tail_on_max_ua
+     - rows tscan_deselected_tail, tscan_selected_tail_low and
+       tscan_selected_tail_high

@@ -69,9 +69,16 @@ it back:
   always on, so the ladder sits at VSSA through its resistors.
 - Short rppd straps joined ports that are one net (MCP to DNP, VABP to IABP).
   They are gone, and the nets are joined in the top level.
-Even so, gmin stepping still fails and source stepping needs a 1e10 Ohm shunt
-on every node, so the sign-off options carry rshunt=1e10 and skip gmin
-stepping. The open-loop bench then runs in 170 s at tt instead of 520 s.
+Even so, gmin stepping still failed, and source stepping found the point
+only with a shunt on every node (rshunt of 1e9 Ohm), and still missed points
+of the open-loop sweep at ff_hot and some mismatch samples. The last cause was
+the test multiplexer's weak devices: pin gate drivers of 0.3/1 um, shifter
+loads of 0.3/30 um and a 0.3/60 um delay device. Their nodes were barely
+driven while the solver stepped, so the pin gates' state, and with it the
+amplifier's loop, stayed undecided. With drivers of 2/0.6 and 4/0.5 um, loads
+of 0.5/10 um and a 0.5/10 um delay device, source stepping finds every point
+without a shunt, and the open-loop bench takes about 1.5 s a point at ff_hot.
+Gmin stepping, which never succeeds here, is skipped in the sign-off options.
 
 ## Bus reading off by 10 mV at the low tap in P-only mode
 

@@ -7,7 +7,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).with_name("test_m
 P = dict(  # tunables
     ls_n="w=6u l=0.6u", ls_p="w=0.5u l=10u",
     soft_n="w=0.3u l=8u", soft_p="w=0.3u l=4u",
-    dly_n="w=0.5u l=10u", dly_c="w=12u l=12u",
+    dly_n="w=0.5u l=20u", dly_c="w=40u l=40u",
     drv_n="w=2u l=0.6u", drv_p="w=4u l=0.5u",
 )
 

@@ -69,16 +69,29 @@ it back:
   always on, so the ladder sits at VSSA through its resistors.
 - Short rppd straps joined ports that are one net (MCP to DNP, VABP to IABP).
   They are gone, and the nets are joined in the top level.
-Even so, gmin stepping still failed, and source stepping found the point
-only with a shunt on every node (rshunt of 1e9 Ohm), and still missed points
-of the open-loop sweep at ff_hot and some mismatch samples. The last cause was
-the test multiplexer's weak devices: pin gate drivers of 0.3/1 um, shifter
-loads of 0.3/30 um and a 0.3/60 um delay device. Their nodes were barely
-driven while the solver stepped, so the pin gates' state, and with it the
-amplifier's loop, stayed undecided. With drivers of 2/0.6 and 4/0.5 um, loads
-of 0.5/10 um and a 0.5/10 um delay device, source stepping finds every point
-without a shunt, and the open-loop bench takes about 1.5 s a point at ff_hot.
-Gmin stepping, which never succeeds here, is skipped in the sign-off options.
+Even so, gmin stepping still failed and source stepping missed points of the
+open-loop sweep at ff_hot and some mismatch samples, where ngspice's transient
+fallback returned a wrong point with OUT at a rail. The test multiplexer's
+weak devices made it worse: pin gate drivers of 0.3/1 um, shifter loads of
+0.3/30 um and a 0.3/60 um delay device left their nodes barely driven while
+the solver stepped, so the pin gates, and with them the amplifier's loop,
+stayed undecided. With drivers of 2/0.6 and 4/0.5 um, loads of 0.5/10 um and
+a 0.5/20 um delay device most points converge. What remains is handled in the
+sign-off options: a 1e9 Ohm shunt on every node, 1000 first iterations, no
+gmin stepping, and a transient fallback that ramps the supplies over 10 us.
+The offset bench now starts from a supply ramp instead of an operating point,
+which every mismatch sample passes. The root cause is not found, and the
+shunt is a convergence aid that the circuit does not have.
+
+## Current spike through INP after a reset at the high tap
+
+Once the pin gate drivers were made strong, the pin gates closed about 25 ns
+after the soft gate, before INP_INT had discharged, and the peak current
+through INP's 1 kOhm reached 0.92 to 1.2 mA at every corner (tscan) against
+the 100 uA of our own row. The delay capacitor was raised from 12 x 12 um to
+40 x 40 um and the delay device lengthened to 20 um, so the soft gate has
+several of its time constants to bring INP_INT to the pin first. The peak is
+now 71 to 80 uA (tscan at tt, ss_cold and ff_hot) with 1.1 to 1.3 pC in all.
 
 ## Bus reading off by 10 mV at the low tap in P-only mode
 

@@ -27,24 +27,24 @@ def inv(name, a, y, n=LN, p=LP, note="logic"):
     dev(f"{name}_n", y, a, "VSSA", "n", n, note)
     dev(f"{name}_p", y, a, "VDDA", "p", p, note)
 
-def nand(name, ins, y, note="logic"):
-    # series NMOS, top input nearest the output
+def gate(name, ins, y, series, note):
+    # series stack from the output to its rail, parallel devices to the other
+    stack, other = ("n", "p") if series == "n" else ("p", "n")
+    rail = {"n": "VSSA", "p": "VDDA"}
+    size = {"n": "w=1u l=0.6u", "p": "w=1.5u l=0.5u"}[stack]
     node = y
     for i, a in enumerate(ins):
-        nxt = "VSSA" if i == len(ins) - 1 else f"{name}_{i + 1}"
-        dev(f"{name}_n{i}", node, a, nxt, "n", "w=1u l=0.6u", note)
+        nxt = rail[stack] if i == len(ins) - 1 else f"{name}_{i + 1}"
+        dev(f"{name}_{stack}{i}", node, a, nxt, stack, size, note)
         node = nxt
     for i, a in enumerate(ins):
-        dev(f"{name}_p{i}", y, a, "VDDA", "p", LP, note)
+        dev(f"{name}_{other}{i}", y, a, rail[other], other, LP if other == "p" else LN, note)
+
+def nand(name, ins, y, note="logic"):
+    gate(name, ins, y, "n", note)
 
 def nor(name, ins, y, note="logic"):
-    node = y
-    for i, a in enumerate(ins):
-        nxt = "VDDA" if i == len(ins) - 1 else f"{name}_{i + 1}"
-        dev(f"{name}_p{i}", node, a, nxt, "p", "w=1.5u l=0.5u", note)
-        node = nxt
-    for i, a in enumerate(ins):
-        dev(f"{name}_n{i}", y, a, "VSSA", "n", LN, note)
+    gate(name, ins, y, "p", note)
 
 def tg(name, a, b, gn, gp, n, p, note):
     dev(f"{name}_n", a, gn, b, "n", n, note)

@@ -33,28 +33,12 @@ set rmin = 1e9
 set rmax = 0
 set cmworst = 0
 set outdev = 0
-set vgood = $half
 while $vcm le $last
   let shift = $half - $vcm
   alter vin dc = $vcm
   alter vshift dc = shift
   op
   let dev = abs(v(out) - $half)
-
-  * A point that lands far from mid-supply was not found. Retry it by stepping from the
-  * last good point.
-  if dev gt 0.1
-    destroy all
-    alter vin dc = $vgood
-    let shift = $half - $vgood
-    alter vshift dc = shift
-    op
-    alter vin dc = $vcm
-    let shift = $half - $vcm
-    alter vshift dc = shift
-    op
-    let dev = abs(v(out) - $half)
-  end
   if dev gt $outdev
     set outdev = "$&dev"
   end
@@ -68,7 +52,6 @@ while $vcm le $last
   if ratio gt $rmax
     set rmax = "$&ratio"
   end
-  set vgood = $vcm
   destroy all
   let next = $vcm + 0.05
   set vcm = "$&next"

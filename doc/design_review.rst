@@ -107,8 +107,9 @@ specification and the kit's model cards unless a run is named.
      - major
      - PONLY grounded the M122 mirror input but left VSW at 1.65 V, so at the
        mid tap the current switch conducted in reverse and tied the N tail
-       towards VSSA. A run of the input stage alone at tt with the plan's
-       override drew 139 uA in the N pair where none should flow.
+       towards VSSA. An operating point of the input stage and bias alone at
+       tt (a scratch ngspice deck, not kept) with the plan's override drew
+       139 uA in the N pair where none should flow.
      - PONLY also pulls the switch gate to VSSA, behind the same series gate
        that cuts VSW off for NONLY. The same run then gives 0 uA in the N pair
        and 40 uA in the P pair.

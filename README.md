@@ -40,7 +40,7 @@ rows in `signoff/pending` are closed.
 | loop_ugf | at least 4 MHz | 4.40 MHz (ff_hot) | met |
 | loop_pm | at least 55 deg | 58.2 deg (ff_hot) | met |
 | thd | at most -66 dB | -73.6 dB (sf) | met |
-| offset_mid | 3-sigma at most 7.5 mV | 4.23 mV (a run of the offset bench with all 50 samples, tt) | pending: 2 samples stop in the full run |
+| offset_mid | 3-sigma at most 7.5 mV | 4.23 mV (`signoff sim signoff/amarail.toml offset --corner tt`, all 50 samples converged in that run) | pending: 2 samples stop in the full run |
 | offset_shift | 3-sigma at most 12 mV | 4.20 mV (same run) | pending, same cause |
 | supply_current | at most 400 uA | 321.5 uA (tt) | met |
 | ladder_off | at most 100 nA | 1.76 nA (ff_hot) | met |
@@ -107,9 +107,9 @@ with every failing item on the pending list.
 - ngspice finds the operating point of the whole circuit only with a 1e9 Ohm
   shunt from every node to ground (`rshunt` in the sign-off options), with gmin
   stepping off. The shunt is not part of the circuit. It lowers the open-loop
-  gain by about 2 dB at tt (95.2 dB in a run with a pass-gate stand-in for the
-  test multiplexer and no shunt, 93.3 dB with the real multiplexer and the
-  shunt) and moves the other figures by far less than their margins. Some
+  gain by about 2 dB at tt (95.2 dB from `signoff sim ... openloop --corner tt`
+  with a pass-gate stand-in for the test multiplexer and no shunt, 93.3 dB from
+  the same bench with the real multiplexer and the shunt) and moves the other figures by far less than their margins. Some
   operating points are still not found; those rows stand in
   `signoff/pending` with the reason. `doc/failures.md` has the history.
 - Only the schematic is simulated. The input stage is not drawn yet, so the
@@ -119,6 +119,7 @@ with every failing item on the pending list.
   stage and the four planted faults are not built. The benches drive the ten
   control lines from VDDD-level sources with 2 ns edges through 1 kOhm,
   so the test_scan row is met without the sequencer acting.
-- Input noise at 10 kHz is 57 to 83 nV/rtHz over the corners (noise), against
+- Input noise at 10 kHz is 57 to 83 nV/rtHz over the corners (noise bench in
+  the sign-off run above), against
   the 30 nV/rtHz stretch row. The summing stage's mirror and folding sources
   dominate it.

@@ -1,6 +1,10 @@
 # Design failures
 
 Each note gives what failed, the run that showed it, its cause and the fix.
+A run named by bench and corner, such as (tscan, tt), is
+`signoff sim signoff/amarail.toml BENCH --corner CORNER` on the schematic of
+that time. A run of a block alone was a scratch ngspice deck of that block
+with ideal sources around it, which is not kept in the project.
 
 ## P-tail limiter conducted backwards
 
@@ -77,11 +81,14 @@ weak devices made it worse: pin gate drivers of 0.3/1 um, shifter loads of
 the solver stepped, so the pin gates, and with them the amplifier's loop,
 stayed undecided. With drivers of 2/0.6 and 4/0.5 um, loads of 0.5/10 um and
 a 0.5/20 um delay device most points converge. What remains is handled in the
-sign-off options: a 1e9 Ohm shunt on every node, 1000 first iterations, no
-gmin stepping, and a transient fallback that ramps the supplies over 10 us.
-The offset bench now starts from a supply ramp instead of an operating point,
-which every mismatch sample passes. The root cause is not found, and the
-shunt is a convergence aid that the circuit does not have.
+sign-off options: a 1e9 Ohm shunt on every node, 1000 first iterations and no
+gmin stepping. The offset bench now starts from a supply ramp instead of an
+operating point. In a run of it alone (offset, tt, 50 samples) every sample
+converged, but in the whole sign-off run 2 of 50 still stop in the ramp, and
+some open-loop points at tt and ss_cold are still not found, so those rows
+stand in the pending list. A retry of a lost open-loop point from the last
+good one was tried and did not bring them back. The root cause is not found,
+and the shunt is a convergence aid that the circuit does not have.
 
 ## Current spike through INP after a reset at the high tap
 

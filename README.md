@@ -99,7 +99,7 @@ not met yet and parts not built yet, which `make test` prints at its end.
 `.ci/run` installs make, Python's pytest and numpy where they are missing, then
 runs `make test`: the pytest tests of `benches/thd_fft.py`, `signoff run` on
 `signoff/amarail.toml`, and a print of `signoff/pending`. On a clean clone with an
-empty HOME on 8 cores it took 568 s, and `signoff run` ended in SIGNOFF OPEN,
+empty HOME on 8 cores it took 482 s, and `signoff run` ended in SIGNOFF OPEN,
 with every failing item on the pending list.
 
 ## Known limits of this first cut

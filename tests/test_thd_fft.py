@@ -121,19 +121,13 @@ def test_reads_signoff_dir(tmp_path):
 KNOWN_DB = expected_db({2: -60, 3: -70})
 
 
-def test_ngspice_record():
-    values = figures(run(CASES / "thd_wave.txt"))
-    assert values["thd_db"] == pytest.approx(KNOWN_DB, abs=0.1)
-    assert values["thd_source_db"] < -120
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_ngspice_record_regenerates(tmp_path):
+def test_ngspice_record(tmp_path):
+    # a missing ngspice fails here, because the record is made when the test runs
     shutil.copy(CASES / "thd_wave.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "thd_wave.sp"], cwd=tmp_path, capture_output=True, check=True)
-    fresh = figures(run(tmp_path / "thd_wave.txt"))
-    committed = figures(run(CASES / "thd_wave.txt"))
-    assert fresh == pytest.approx(committed, abs=0.01)
+    values = figures(run(tmp_path / "thd_wave.txt"))
+    assert values["thd_db"] == pytest.approx(KNOWN_DB, abs=0.1)
+    assert values["thd_source_db"] < -120
 
 
 # Bad records

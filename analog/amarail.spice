@@ -2,7 +2,7 @@
 .subckt amarail VDDA VSSA VDDD INP INN OUT IBIAS TBUS LADDER_EN TAP0 TAP1 TAP2 PIN_OFF FB_EN
 + BUS_OUT BUS_IN NONLY PONLY
 
-xmux VDDA VSSA VDDD INP INN OUT TBUS inp_int inn_int nonly_hv nonly_hv_b ponly_hv ponly_hv_b
+xmux VDDA VSSA VDDD vbn INP INN OUT TBUS inp_int inn_int nonly_hv nonly_hv_b ponly_hv ponly_hv_b
 + LADDER_EN TAP0 TAP1 TAP2 PIN_OFF FB_EN BUS_OUT BUS_IN NONLY PONLY test_mux
 
 xbias VDDA VSSA IBIAS vbn vbnc vbp vbpc vsw iref_sq iabp iabn bias

@@ -21,8 +21,9 @@ rload out mid 10k
 cload out 0 12p
 ctbus tbus 0 2p
 
-* The bus is shared on the chip. A leak to ground keeps its DC level defined
-* while both bus gates are open, so the operating point converges.
+* The bus is shared on the chip, and its other users and the pad define its
+* level while both of our bus gates are open. 1 GOhm stands in for them.
+* Without it TBUS has no DC path and the operating point at ss_cold is lost.
 rtbus tbus 0 1g
 
 x1 vdda 0 vddd inp inn out ibias tbus ladder_en tap0 tap1 tap2 pin_off fb_en bus_out bus_in

@@ -31,8 +31,9 @@ xmabp IABP VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
 
 * Switch reference at VDDA/2
 * Two equal PMOS diodes, each in its own well at its source, split VDDA
-* exactly in half at about 1 uA.
-xmsw1 VSW VSW VDDA VDDA sg13_hv_pmos w=0.5u l=20u
-xmsw2 VSSA VSSA VSW VSW sg13_hv_pmos w=0.5u l=20u
+* exactly in half. About 10 uA, because at 1 uA a gmin of 1e-6 pulled VSW
+* down to 0.3 V and the operating point search stalled there.
+xmsw1 VSW VSW VDDA VDDA sg13_hv_pmos w=5u l=20u
+xmsw2 VSSA VSSA VSW VSW sg13_hv_pmos w=5u l=20u
 xcw3 VSW VSSA cparasitic c=20f
 .ends bias

@@ -25,16 +25,21 @@ xmib2 ptail_sw VBP VDDA VDDA sg13_hv_pmos w=160u l=5u ng=16
 xmib2s ptail NONLY ptail_sw VDDA sg13_hv_pmos w=40u l=0.5u ng=4
 
 * Current switch
-* W/L 10 matches the pair's current density at the balance point, so the
-* transition centres on VSW, and keeps the transition narrow.
-xmsw mirror_in vsw_int ntail VSSA sg13_hv_nmos w=20u l=2u ng=2
+* Six pair units (7/8 um fingers): at the balance point it carries 30 uA, six
+* times a pair device's 5 uA, so its VGS equals the pair's and the balance
+* sits at VSW. Same L as the pair so that the two track over corners.
+xmsw mirror_in vsw_int ntail VSSA sg13_hv_nmos w=84u l=8u ng=12
 
 * Ib1 into the mirror input
 xmib1 mirror_in VBP VDDA VDDA sg13_hv_pmos w=160u l=5u ng=16
 
 * M122 mirror input and its copy
-xm122 mirror_in mirror_in VSSA VSSA sg13_hv_nmos w=20u l=4u ng=2
-xm122c copy_n mirror_in VSSA VSSA sg13_hv_nmos w=20u l=4u ng=2
+* W/L 1/4 lifts the mirror input above the N tail at the balance point, so
+* the switch stays saturated there. At 20/4 um the input sat at 0.65 V at
+* ff_hot, the switch went into triode and the balance fell 280 mV low, and at
+* the top of the range the switch conducted backwards into this diode.
+xm122 mirror_in mirror_in VSSA VSSA sg13_hv_nmos w=2u l=8u
+xm122c copy_n mirror_in VSSA VSSA sg13_hv_nmos w=2u l=8u
 
 * PMOS copy of IN into the M125 source
 xmcp1 copy_n copy_n VDDA VDDA sg13_hv_pmos w=20u l=4u ng=2
@@ -68,12 +73,4 @@ xmvs2 vsw_int PONLY vsw_mid VDDA sg13_hv_pmos w=2u l=0.5u
 xmvn1 vsw_int NONLY VSSA VSSA sg13_hv_nmos w=2u l=0.6u
 xmvn2 vsw_int PONLY VSSA VSSA sg13_hv_nmos w=2u l=0.6u
 xmxp mirror_in PONLY VSSA VSSA sg13_hv_nmos w=10u l=0.6u
-
-* Wire loads
-xcw1 ntail VSSA cparasitic c=30f
-xcw2 ptail VSSA cparasitic c=30f
-xcw3 mirror_in VSSA cparasitic c=20f
-xcw4 sqrt_h VSSA cparasitic c=20f
-xcw5 INP_INT VSSA cparasitic c=20f
-xcw6 INN_INT VSSA cparasitic c=20f
 .ends input_stage

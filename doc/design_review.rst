@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn,
 by working concrete cases through it by hand. A second reading of the plan
-added two cases on the pair override and the test scan. The table keeps every
-finding with its failing case, severity, fix, and the bench or run that now
-covers it. Figures in the failing cases are hand estimates from the process
+added two cases on the pair override and the test scan, and a reading of the
+first cut (netlists, benches, records at five corners and a CI log) added the
+CR cases. The table keeps every finding with its failing case, severity, fix,
+and the bench or run that now covers it. Figures in the failing cases are hand estimates from the process
 specification and the kit's model cards unless a run is named.
 
 .. list-table::
@@ -48,8 +49,8 @@ specification and the kit's model cards unless a run is named.
        mid-rail offset and loop figures saw one pair only.
      - VSW is a divider at VDDA/2, the centre of the window where both pairs
        have headroom at every corner.
-     - openloop prints lowest_ugf_cm_mv, bounded to 150 mV by the row
-       openloop_balance_centred
+     - balance prints the common mode where the two tails carry equal
+       current, bounded to 150 mV from VDDA/2 by the row tail_balance (CR-2)
    * - DR-5
      - major
      - The loop was measured at mid-supply only, while the sine passes the
@@ -124,3 +125,64 @@ specification and the kit's model cards unless a run is named.
        32 to 48 uA (4 Iref is 40 uA).
      - rows tscan_deselected_tail, tscan_selected_tail_low and
        tscan_selected_tail_high
+   * - CR-1
+     - blocker
+     - The whole circuit's operating point needed a 1e9 Ohm shunt on every
+       node and gmin stepping off, and still lost open-loop points and 2 of
+       50 offset samples. The level shifters held normal mode on weak loads,
+       and four request NANDs left a node between two off devices.
+     - Level shifters whose normal-mode node is held at VSSA by a strong NMOS
+       driven from a complement on VDDD, PIN_OFF gating by transmission gates,
+       stacks sized by their height, an RC pin-gate delay. No aid in the
+       sign-off options. The bisection is in the design failures, under
+       "Operating point needed a shunt on every node".
+     - every bench at five corners and the offset at 50 samples, through
+       ngspice's own sequence
+   * - CR-2
+     - major
+     - The balance row took the common mode of least UGF, which falls at a
+       single-pair end (700 mV from mid-supply at tt) once the UGF is flat.
+     - The common mode at which the tails carry equal current, from a DC
+       sweep of the follower.
+     - row tail_balance, every corner; row tail_balance_drawn on the drawn
+       input stage alone
+   * - CR-3
+     - major
+     - tscan typed out the five blocks' wiring a second time and left out the
+       top level's wire loads.
+     - tscan includes the top level and reads the tails by KCL.
+     - tscan, every corner
+   * - CR-4
+     - major
+     - The stability rows had no planted fault.
+     - A Miller capacitor with its plate on GP instead of the fold node
+       (52.0 degrees at ff_hot against 55).
+     - fault miller_cap_node on the row loop_pm
+   * - CR-5
+     - major
+     - IN = IP at 1.52 V at ff_hot, 280 mV below VDDA/2. A switch at the
+       pair's L and current density alone did not move it, because the
+       M122 diode at its drain left it in triode near the balance point.
+     - Switch of six pair units (84/8 um), M122 and its copy at 2/8 um.
+     - row tail_balance, every corner
+   * - CR-6
+     - blocker
+     - Once the input stage is extracted its devices are renamed, so device
+       probes on the pairs find no vector and void the runs.
+     - Tails by KCL at the summing stage's fold nodes, which stay schematic.
+     - balance and tscan, run on the extracted input stage
+   * - CR-7
+     - minor
+     - A stray log and a waveform record were committed, a THD test skipped
+       when ngspice was missing, and the README called the generated test
+       multiplexer netlist hand-written.
+     - Log deleted and logs ignored, the record made when the test runs, no
+       skip, README worded as it is.
+     - CI
+   * - CR-10
+     - major
+     - A finger exchanged whole between the two devices of a pair leaves each
+       device with equal nets, so netgen merges it and LVS passes.
+     - The layout fault lands one finger's drain strap of the INP device on
+       DNM, a one-terminal slip.
+     - fault swapped_finger in the input stage configuration, caught by LVS

@@ -73,22 +73,55 @@ it back:
   always on, so the ladder sits at VSSA through its resistors.
 - Short rppd straps joined ports that are one net (MCP to DNP, VABP to IABP).
   They are gone, and the nets are joined in the top level.
-Even so, gmin stepping still failed and source stepping missed points of the
-open-loop sweep at ff_hot and some mismatch samples, where ngspice's transient
-fallback returned a wrong point with OUT at a rail. The test multiplexer's
-weak devices made it worse: pin gate drivers of 0.3/1 um, shifter loads of
-0.3/30 um and a 0.3/60 um delay device left their nodes barely driven while
-the solver stepped, so the pin gates, and with them the amplifier's loop,
-stayed undecided. With drivers of 2/0.6 and 4/0.5 um, loads of 0.5/10 um and
-a 0.5/20 um delay device most points converge. What remains is handled in the
-sign-off options: a 1e9 Ohm shunt on every node, 1000 first iterations and no
-gmin stepping. The offset bench now starts from a supply ramp instead of an
-operating point. In a run of it alone (offset, tt, 50 samples) every sample
-converged, but in the whole sign-off run 2 of 50 still stop in the ramp, and
-some open-loop points at tt and ss_cold are still not found, so those rows
-stand in the pending list. A retry of a lost open-loop point from the last
-good one was tried and did not bring them back. The root cause is not found,
-and the shunt is a convergence aid that the circuit does not have.
+Even so, gmin stepping still failed, and the first cut shipped with a 1e9 Ohm
+shunt on every node, 1000 first iterations and no gmin stepping in the
+sign-off options, and still lost open-loop points and 2 of 50 offset samples.
+That fix was at the wrong depth. The next section has the cause.
+
+## Operating point needed a shunt on every node
+
+The causes were two, both in the test multiplexer's logic, found by bisecting
+a bare `op` of the follower at mid-supply with plain options (method=gear,
+reltol=1e-4) through a scratch configuration that swapped parts of the
+multiplexer for ties, at ss_cold where it failed last.
+
+The level shifters held their normal-mode state with a weak load. The
+shifted node sat high on a 0.5/10 um PMOS (about 11 uS), so while gmin
+stepping pulled every node towards VSSA, every control line looked asserted
+down to a gmin of about 1e-6, and the solution had to jump when the loads
+won. A first redesign, a PMOS mirror pulling the node up against a 2 uA sink,
+still stalled at a gmin of 1.2e-7, because gmin drew current through the idle
+mirror diode and the mirror copied it onto the node. Each line now has its
+complement made by an inverter on VDDD, and that complement holds the shifted
+node at VSSA through a strong NMOS in normal mode (20/0.6 um in the end, see
+the ss_cold note below), which is where gmin stepping pulls it too. The input pair and the mirror only act while the line
+is high, the sink keeps the node low while VDDD is absent, and a 300 kOhm rhigh
+keeps the idle mirror gate at VDDA.
+
+With the shifters tied off, dynamic gmin stepping still reached 1e-12 at
+ss_cold and then failed on the last solve with no gmin at all, with every
+node NaN ("non-convergence, node ibias is nan"). The tap and feedback request
+NANDs had PIN_OFF in their stacks, so in normal mode two off devices sat in
+series and the node between them had no DC path. A run with a 1e-13 shunt
+converged, and comparing it with a 1e-11 shunt moved only those four nodes.
+PIN_OFF now gates each request through a transmission gate with a pull-down
+behind it, so no node is left between two off devices. Every stacked device is
+now as many times an inverter's width as its stack is high, because the
+five-high PMOS stack of the pin request was the other piece whose removal
+alone let ss_cold converge.
+
+The pin-gate delay, a 0.5/20 um pull-down against a fast PMOS reset, is now a
+balanced inverter driving an rhigh and the 2.4 pF cmim. At 130 kOhm the delay
+was too short at ff_hot, where the peak current through INP after a reset at
+the high tap reached 150.8 uA against 100 uA (tscan, ff_hot, in the sign-off
+run), so the rhigh is now about 320 kOhm, which gives 79.5 uA there (tscan,
+ff_hot). The startup bench ramps VDDA from zero, where most nodes have no DC
+path, and lost its operating point at sf and fs, so it now starts with every
+node at 0 V (uic), as a powered-down die does. The offset bench no longer
+starts from a supply ramp at all: it is a DC sweep of the follower from 0.3 V
+to VDDA-0.3 V at full supply. The sign-off
+options carry no aid, and the bare `op` converges in dynamic gmin stepping at
+all five corners.
 
 ## Current spike through INP after a reset at the high tap
 
@@ -108,3 +141,47 @@ With PONLY at the low tap the limiter node rose well above the tail and
 forward-biased M126's drain junction, which fed 18 uA into the P pair and
 disturbed the input. M126's well now sits at VDDA. The error fell to 0.008 mV
 and the selected pair carries 39.9 to 40.3 uA.
+
+## Tail balance 280 mV low at ff_hot
+
+A DC sweep of the follower put IN = IP at 1.52 V at ff_hot, where VDDA/2 is
+1.80 V, and at the top of the range the N tail carried 47 uA instead of 40 uA
+(balance, ff_hot). The current switch was 20/2 um against the pair's 8 um.
+It was rebuilt from six of the pair's units (84/8 um), so that it has the
+pair's L and, at the balance point, its current density. The balance did not
+move (1.524 V, balance at ff_hot). Its drain, the M122 diode at 20/4 um, sat
+at about 0.65 V at ff_hot, only just above the N tail, so the switch worked
+in triode near the balance point, and at the top of the range the N tail rose
+above that diode and the switch conducted backwards into it. M122 and its copy
+are now 2/8 um, which lifts the mirror input above the tail. The balance is
+within 15 mV of VDDA/2 at every corner on the schematic (balance, all five
+corners) and the N tail stays at 40 uA at the top.
+
+## Open-loop points lost at ss_cold with the extracted input stage
+
+With the input stage extracted, the open-loop sweep converged at every point
+in dynamic gmin stepping at tt, ff_hot, sf and fs, but at ss_cold a few common
+modes still failed: 0.15 V, 0.75 V and 2.15 V in the sign-off run (openloop,
+ss_cold), where OUT is held at mid-supply while both inputs sit low. The same
+circuit on the schematic input stage converged at 0.15 V, and so did the
+follower at every common mode in 0.1 V steps (scratch decks of a bare `op`,
+ss_cold). Three changes were tried, each on the failing point at 0.15 V and
+then on the sweep:
+1. The level shifters' complement on VDDD was widened to 100/0.5 um and the
+   holding NMOS to 20/0.6 um, because at ss_cold VDDD leaves those devices
+   0.1 to 0.2 V of overdrive and under a large gmin the control lines looked
+   half asserted. The loop bench at ss_cold then converged at all three
+   levels, but the open-loop point did not.
+2. The VSW divider went from 1 uA to 10 uA, because a gmin of 1e-6 pulled VSW
+   to 0.3 V. The late gmin retries at tt went away, the ss_cold point did not.
+3. The shifter mirror went to 8:1 with a 0.5 uA sink, so that gmin drawn
+   through the idle mirror diode reaches the shifted node at an eighth. The
+   fold stayed at the same gmin (4.77e-5), so it does not come from the
+   shifters.
+Just above that gmin the N tail node reads 4.2 V with a 3.0 V supply and an
+inverter output reads -0.64 V, which no branch of the circuit can drive, so the
+stall sits in the hv device models' internal nodes under the diagonal gmin.
+Leaving the junction areas of the extracted devices to the model, as the
+schematic does, let the same point converge, which shows how close to a fold
+it is. The rows judged by the open-loop bench at ss_cold stay in the pending
+list with the figures of the other corners.

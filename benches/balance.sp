@@ -1,4 +1,6 @@
 Amarail tail balance over the input common mode
+* Every block is included because the input-stage configuration lists only
+* the input stage as a cell; signoff drops the copies of the cells it supplies.
 .include $ROOT/analog/amarail.spice
 .include $ROOT/analog/test_mux.spice
 .include $ROOT/analog/bias.spice

@@ -32,9 +32,12 @@ loop UGF falls to 3.59 MHz against 4 MHz. At ff_hot, with the same
 transistors and the capacitors at bcs, it is 4.27 MHz with 58.8 degrees of
 margin, so the spread of the Miller capacitors alone moves the UGF by about
 16%, and a smaller capacitor would take the phase margin at ff_hot below
-55 degrees. The case stands in the pending list as crossing_ff_res_wcs. It
-needs more output-stage current, which raises the output pole and so lets the
-Miller capacitors shrink, and it was not mended here.
+55 degrees. The case stands in the pending list as crossing_ff_res_wcs. More
+output-stage current raises the output pole and lets the Miller capacitors
+shrink. The two trials of that, recorded in the design failures under "Loop
+UGF at ff with the passives at wcs", met the crossing but left the phase
+margin and overshoot at ff_hot with too little to spare, so they were not
+taken.
 
 The tscan, loop and startup columns for ss_cold repeat the sign-off corner,
 which the CI run covers as well.

@@ -186,3 +186,20 @@ Leaving the junction areas of the extracted devices to the model, as the
 schematic does, let the same point converge, which shows how close to a fold
 it is. The rows judged by the open-loop bench at ss_cold stay in the pending
 list with the figures of the other corners.
+
+## Loop UGF at ff with the passives at wcs
+
+The crossing of fast transistors at 105 C and 3.6 V with the MIM capacitors
+at their wcs end gives a follower loop UGF of 3.59 MHz against 4 MHz
+(`make crossings`, loop, ff_res_wcs), while ff_hot, with the capacitors at
+bcs, has 4.27 MHz and 58.8 degrees. Two trials on a scratch copy raised the
+output pair's quiescent current, to lift the output pole, and cut each Miller
+capacitor from 29 um to 26.5 um square:
+- output pair 1.5 times as wide: 4.20 MHz at ff_res_wcs, but 55.6 degrees and
+  a 20.2% overshoot at ff_hot (loop and step, ff_hot), which misses the step
+  row;
+- output pair twice as wide: 4.19 MHz at ff_res_wcs, 56.6 degrees and 19.1% at
+  ff_hot, and 379 uA of supply current at tt (idd, tt).
+The second trial meets every row it touched, but with under 2 degrees, 1% and
+21 uA to spare, so it was not taken. The case stays in the pending list
+until the output stage has margin of its own.

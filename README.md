@@ -150,6 +150,12 @@ and the other four corners of it took 343 to 366 s.
   edges through 1 kOhm, so the test_scan rows are met without the sequencer
   acting. The Python model, the test sequencer with its OpenROAD flow and
   their two planted faults are not built.
+- In test mode each asserted control line's level shifter draws its input
+  pair's current, about 0.1 to 0.2 mA. With all ten lines high, a state the
+  sequencer never drives, VDDA drew 1.56 mA at tt and 2.10 mA at ff_hot (a
+  scratch copy of the idd bench with the lines tied to VDDD, not kept),
+  against 316.6 uA in normal mode. The specification limits the supply
+  current in normal mode only.
 - Input noise at 10 kHz is 56 to 77 nV/rtHz over the corners against the
   30 nV/rtHz stretch row. The summing stage's mirror and folding sources
   dominate it.

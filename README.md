@@ -138,7 +138,7 @@ and the other four corners of it took 343 to 366 s.
 - The open-loop sweep runs a fresh operating point at each of its 50 mV steps,
   because ngspice computes one for every AC analysis. With the extracted input
   stage it converges at every point at tt, sf, fs and ff_hot, but at ss_cold a
-  few points are lost (0.65 V and 0.75 V in the CI run), so that run gives no
+  few points are lost (0.65 V and 0.80 V in the CI run), so that run gives no
   figure and the rows of that bench stay pending. Over the points that did
   converge at ss_cold the ratios were 0.957 to 1.070 and the gain 98.0 dB. The
   design failures, under "Open-loop points lost at ss_cold with the extracted

@@ -162,8 +162,8 @@ corners) and the N tail stays at 40 uA at the top.
 With the input stage extracted, the open-loop sweep converged at every point
 in dynamic gmin stepping at tt, ff_hot, sf and fs, but at ss_cold a few common
 modes still failed, where OUT is held at mid-supply while both inputs sit
-low: 0.15 V, 0.75 V and 2.15 V in a sign-off run with the shorter pin-gate
-delay, and 0.65 V and 0.75 V in the clean-clone CI run (openloop, ss_cold). The same
+low: 0.15 V, 0.80 V and 2.25 V in a sign-off run with the shorter pin-gate
+delay, and 0.65 V and 0.80 V in the clean-clone CI run (openloop, ss_cold). The same
 circuit on the schematic input stage converged at 0.15 V, and so did the
 follower at every common mode in 0.1 V steps (scratch decks of a bare `op`,
 ss_cold). Three changes were tried, each on the failing point at 0.15 V and

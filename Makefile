@@ -1,5 +1,9 @@
 # Amarail: typical-corner table, tests, sign-off and the longer runs kept out of CI
 
+# a pipe into tee must not hide a failed run
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
+
 BENCHES = balance openloop loop thd offset idd noise follow step startup tscan
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/amarail.toml

@@ -1,6 +1,7 @@
 #!/bin/bash
 # Runs each crossing case of CASES against each bench of BENCHES, four at a time,
-# and keeps what signoff printed in runs/crossings/CASE.BENCH.txt.
+# and keeps what signoff printed in runs/crossings/CASE.BENCH.txt. Every case
+# runs; the script fails at the end if any run missed a row or did not finish.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p runs/crossings
@@ -12,9 +13,11 @@ run() {
 	local case=$1 bench=$2
 	local name
 	name=$(echo "$case" | sed 's/ --at vdd=/_vdd/')
+	local status=0
 	signoff sim crossings/amarail.toml "$bench" --corner $case \
-		--out "build/crossings/$name.$bench" > "runs/crossings/$name.$bench.txt" 2>&1
-	echo "$name.$bench: $(grep -c '^row' "runs/crossings/$name.$bench.txt") rows"
+		--out "build/crossings/$name.$bench" > "runs/crossings/$name.$bench.txt" 2>&1 || status=$?
+	echo "$name.$bench: $(grep -c '^row' "runs/crossings/$name.$bench.txt") rows, signoff exit $status"
+	return $status
 }
 export -f run
 

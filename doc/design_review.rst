@@ -156,11 +156,13 @@ specification and the kit's model cards unless a run is named.
      - major
      - The stability rows had no planted fault.
      - A Miller capacitor with its plate on GP instead of the fold node
-       (52.0 degrees at ff_hot against 55).
+       (52.0 degrees at ff_hot against 55, loop bench at ff_hot on a copy
+       with the fault's patch applied).
      - fault miller_cap_node on the row loop_pm
    * - CR-5
      - major
-     - IN = IP at 1.52 V at ff_hot, 280 mV below VDDA/2. A switch at the
+     - IN = IP at 1.52 V at ff_hot, 280 mV below VDDA/2 (balance, ff_hot,
+       on the first cut). A switch at the
        pair's L and current density alone did not move it, because the
        M122 diode at its drain left it in triode near the balance point.
      - Switch of six pair units (84/8 um), M122 and its copy at 2/8 um.

@@ -4,24 +4,45 @@
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-BENCHES = balance openloop loop thd offset idd noise follow step startup tscan
+BENCHES = balance openloop loop thd offset idd noise follow step startup tscan sequencer flow gm model gates
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/amarail.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all table test pytest gds rules signoff crossings offset300
+.PHONY: all table test pytest gds rules signoff crossings offset300 sequencer flow model-long curves
 
 all: table
 
 benches/tscan.sp: benches/tscan_deck.py
 	python3 benches/tscan_deck.py
 
+# the tscan bench runs the sequencer in ngspice through d_cosim
+build/cosim/tscan_sequencer.vvp: benches/tscan_sequencer.sv rtl/test_sequencer.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+FLOW_BLOCK = build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
 gds: build/gds/input_stage.gds
+
+flow: $(FLOW_BLOCK)
+
+# the routed sequencer from the stock ORFS flow
+$(FLOW_BLOCK): rtl/test_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+		flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+	flow/run.sh
+
+doc/sequencer_layout.png: $(FLOW_BLOCK) flow/plot_layout.py
+	python3 flow/plot_layout.py
+
+# the sequencer's Icarus benches alone, without signoff
+sequencer:
+	bash benches/sequencer.sh
 
 build/gds/input_stage.gds: layout/input_stage.py
 	$(KLAYOUT) -r layout/input_stage.py
 
-table: benches/tscan.sp
+table: benches/tscan.sp build/cosim/tscan_sequencer.vvp flow
 	@set -e; for bench in $(BENCHES); do \
 		echo "== $$bench, tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt; \
@@ -33,7 +54,7 @@ pytest:
 rules: gds
 	python3 layout/rules.py build/gds/input_stage.gds --cell input_stage
 
-signoff: benches/tscan.sp gds
+signoff: benches/tscan.sp build/cosim/tscan_sequencer.vvp gds flow
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest rules signoff
@@ -41,9 +62,17 @@ test: pytest rules signoff
 	@cat signoff/pending
 
 # Outside CI; the results are kept in runs/ and doc/crossings.md
-crossings: benches/tscan.sp gds
+crossings: benches/tscan.sp build/cosim/tscan_sequencer.vvp gds
 	benches/crossings.sh
 
 offset300: gds
 	@mkdir -p runs/offset
 	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/offset300 | tee runs/offset/tt_300.txt
+
+# Outside CI; the results are kept in runs/model
+model-long: gds
+	python3 model/long_runs.py --config $(CONFIG) --scratch build/model --out runs/model
+
+# the datasheet's curves, from the records that make test leaves in build/signoff
+curves:
+	python3 doc/plot_curves.py

@@ -34,6 +34,9 @@ let gain = vdb(out)[0]
 meas ac ugf when vdb(out)=0
 set gain = "$&gain"
 set ugfmid = "$&ugf"
+* gain and phase at mid-rail, and UGF against common mode, for the datasheet
+wrdata openloop_ac.txt vdb(out) vp(out)
+echo "# vcm ugf" > ugf_cm.txt
 
 * UGF in 50 mV steps, each AC from its own operating point
 set vcm = 0.1
@@ -43,6 +46,7 @@ while $vcm le $last
   alter vin dc = $vcm
   ac dec 20 0.1 100meg
   meas ac ugf when vdb(out)=0
+  echo "$vcm $&ugf" >> ugf_cm.txt
   let ratio = ugf/$ugfmid
   if ratio lt $rmin
     set rmin = "$&ratio"

@@ -1,18 +1,29 @@
 #!/usr/bin/env python3
-"""Types out benches/tscan.sp, the test-mode scan deck, from the step timing below."""
+"""Types out benches/tscan.sp, the test-mode scan deck, from the tester timing below."""
 
 from pathlib import Path
 
+# sequencer outputs in the order of the d_cosim output vector
 LINES = ["ladder_en", "tap0", "tap1", "tap2", "pin_off", "fb_en",
          "bus_out", "bus_in", "nonly", "ponly"]
-CODES = [("nonly", "N only"), ("ponly", "P only"), (None, "both")]
-EDGE = 2e-9
-PHASE = 5e-6          # settling time of each bus reading
-TAP_GAP = 0.2e-6      # every tap line low between taps
-CODE_START = 2e-6
-CODE_LENGTH = 34e-6
-VOLT = {0: "0", 1: "{vddd}"}
+CODES = [("01", "nonly"), ("10", "ponly"), ("11", None)]
+TAP_FRACTION = [2 / 22, 11 / 22, 20 / 22]
 HEADROOM = {("nonly", 0), ("ponly", 2)}   # stepped through, not judged
+
+CLOCK_PERIOD = 20e-9
+CLOCK_PHASE = 5e-9      # tester edges fall between clock edges
+PIN_EDGE = 1e-9         # tester edges
+BURST_LEAD = 0.1e-6
+BURST_LENGTH = 0.6e-6
+RESET_RELEASE = 0.5e-6
+CODE_START = 2e-6
+ENTRY = 0.4e-6          # synchronisers, code filter and the PIN_OFF lead
+PHASE = 5e-6            # one step, long enough for a bus reading to settle
+STROBE_HIGH = 0.3e-6
+READ_BEFORE = 0.1e-6
+BIT_SKEW = 3e-9         # TEST bits of one change move apart, as on a tester
+TAP_TOLERANCE = 0.05
+
 FOLD = [f"n.x1.xsum.xm{number}.nsg13_hv_{kind}" for number, kind in
         [(1, "pmos"), (2, "pmos"), (3, "pmos"), (4, "pmos"),
          (9, "nmos"), (10, "nmos"), (11, "nmos"), (12, "nmos")]]
@@ -22,58 +33,97 @@ def us(t):
     return f"{t * 1e6:.4f}u"
 
 
-def build():
-    events = {line: [] for line in LINES}    # (time, level) pairs
-    reads = []                               # (code, tap, t_in, t_out)
-    for index, (override, _) in enumerate(CODES):
-        start = CODE_START + index * CODE_LENGTH
-        for line in ["ladder_en", "pin_off"] + ([override] if override else []):
-            events[line].append((start, 1))
-        first = start + 1e-6
-        events["fb_en"].append((first, 1))
-        for tap in range(3):
-            begin = first + tap * (2 * PHASE + TAP_GAP)
-            events[f"tap{tap}"] += [(begin, 1), (begin + 2 * PHASE, 0)]
-            events["bus_in"] += [(begin, 1), (begin + PHASE, 0)]
-            events["bus_out"] += [(begin + PHASE + 0.1e-6, 1), (begin + 2 * PHASE, 0)]
-            reads.append((override, tap, begin + PHASE - 0.1e-6, begin + 2 * PHASE - 0.1e-6))
-        end = first + 3 * (2 * PHASE + TAP_GAP) - TAP_GAP
-        if index < len(CODES) - 1:
-            # orderly exit: tap and feedback first, pins back after
-            events["fb_en"].append((end, 0))
-            for line in ["ladder_en", "pin_off"] + ([override] if override else []):
-                events[line].append((end + 0.6e-6, 0))
+def schedule():
+    """Tester edges as (time, level) lists, the reads and the reset time."""
+    edges = {"rst_n": [(RESET_RELEASE, 1)], "test1": [], "test0": [], "strobe": []}
+    reads = []       # (code, override, step, time)
+    start = CODE_START
+    for index, (code, override) in enumerate(CODES):
+        # a change such as 01 to 10 passes 00 or 11 for a few ns
+        for bit, skew in (("test0", 0), ("test1", BIT_SKEW)):
+            edges[bit].append((start + skew * index, int(code[1 if bit == "test0" else 0])))
+        first = start + ENTRY
+        for step in range(6):
+            end = first + (step + 1) * PHASE
+            reads.append((code, override, step, end - READ_BEFORE))
+            if step < 5:
+                edges["strobe"] += [(end, 1), (end + STROBE_HIGH, 0)]
+        start = first + 6 * PHASE
+    reset = start
+    edges["rst_n"].append((reset, 0))
+    return edges, reads, reset
+
+
+def bursts(edges):
+    """Clock bursts around every tester edge.
+
+    A free-running clock costs about 25 timesteps a cycle for nothing, because
+    no device couples CLK to the analog blocks, and it would take the scan to
+    about 20 minutes a corner. The tester therefore clocks only around its own
+    edges, which the sequencer allows: it is static and holds every step
+    with CLK stopped."""
+    starts = sorted({time for pin, points in edges.items() if pin != "rst_n"
+                     for time, level in points}
+                    | {time for time, level in edges["rst_n"] if level})
+    windows = []
+    for time in starts:
+        begin, end = time - BURST_LEAD, time + BURST_LENGTH
+        if windows and begin <= windows[-1][1]:
+            windows[-1][1] = max(windows[-1][1], end)
         else:
-            # reset at the high tap: every line drops at once
-            for line in ["ladder_en", "pin_off", "fb_en"]:
-                events[line].append((end, 0))
-            drop = end
-    return events, reads, drop
+            windows.append([begin, end])
+    points = ["0 0"]
+    for begin, end in windows:
+        cycle = round(begin / CLOCK_PERIOD)
+        while cycle * CLOCK_PERIOD < end:
+            rise = cycle * CLOCK_PERIOD + CLOCK_PHASE
+            fall = rise + CLOCK_PERIOD / 2
+            points += [f"{us(rise)} 0", f"{us(rise + PIN_EDGE)} {{vddd}}",
+                       f"{us(fall)} {{vddd}}", f"{us(fall + PIN_EDGE)} 0"]
+            cycle += 1
+    lines = ["vclk clk_src 0 pwl("]
+    for index in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[index:index + 8]))
+    lines.append("+ )")
+    return lines
 
 
-def pwl(points):
-    text = ["0 0"]
-    level = 0
+def level(value):
+    return "{vddd}" if value else "0"
+
+
+def pin_source(name, points, initial=0):
+    text = [f"0 {level(initial)}"]
+    state = initial
     for time, new in sorted(points):
-        if new == level:
+        if new == state:
             continue
-        text += [f"{us(time)} {VOLT[level]}", f"{us(time + EDGE)} {VOLT[new]}"]
-        level = new
-    return " ".join(text)
+        text += [f"{us(time)} {level(state)}", f"{us(time + PIN_EDGE)} {level(new)}"]
+        state = new
+    return f"v{name} {name}_src 0 pwl({' '.join(text)})"
+
+
+def expected(code, override, step):
+    tap = step // 2
+    high = {"ladder_en", "pin_off", "fb_en", f"tap{tap}",
+            "bus_out" if step % 2 else "bus_in"}
+    if override:
+        high.add(override)
+    return {line: line in high for line in LINES}
 
 
 def deck():
-    events, reads, drop = build()
-    stop = drop + 3e-6
-    out = ["Amarail test-mode scan through every pair code and tap",
+    edges, reads, reset = schedule()
+    stop = reset + 3e-6
+    out = ["Amarail test-mode scan, the sequencer acting through the level shifters",
            "* Generated by benches/tscan_deck.py; edit that script, not this file.",
            ".include $ROOT/analog/amarail.spice",
            "vdda vdda 0 {vdd}",
            "vddd vddd 0 {vddd}",
            "vmid mid 0 {vdd/2}",
            "ibias 0 ibias {ibias}",
-           "x1 vdda 0 vddd inp inn out ibias tbus ladder_en tap0 tap1 tap2 pin_off fb_en bus_out bus_in",
-           "+ nonly ponly amarail",
+           ".csparam supply = {vdd}",
+           "x1 vdda 0 vddd inp inn out ibias tbus " + " ".join(LINES) + " amarail",
            "",
            "* stated load, INP held at 0.1 V through 1 kOhm, INN left to the feedback gate",
            "rload out mid 10k",
@@ -87,38 +137,76 @@ def deck():
            "* level while both of our bus gates are open. 1 GOhm stands in for them.",
            "rtbus tbus 0 1g",
            "",
-           "* control lines, VDDD level through 1 kOhm"]
+           "* Tester pins through 1 kOhm into the sequencer's input pins. The bridges draw",
+           "* no current, and a pin capacitance is left out because at 1 kOhm it only",
+           "* rounds the 1 ns edges and costs timesteps.",
+           *bursts(edges)]
+    for pin in ["rst_n", "test1", "test0", "strobe"]:
+        out.append(pin_source(pin, edges[pin]))
+    for pin in ["clk", "rst_n", "test1", "test0", "strobe"]:
+        out.append(f"r{pin} {pin}_src {pin} 1k")
+    out += ["",
+            "* Sequencer in Icarus. Inputs switch at half VDDD, and outputs drive the",
+            "* control lines through the 1 kOhm of a standard cell's output. d_cosim cannot",
+            "* take back a timestep, and with its outputs 200 ps after a clock edge a",
+            "* rejected analog step made ngspice report a time reversal in Icarus, so",
+            "* the outputs leave 1 ns after the edge.",
+            "apins [clk rst_n test1 test0 strobe] [clk_d rst_n_d test1_d test0_d strobe_d] pin_in",
+            ".model pin_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p",
+            "aseq [clk_d rst_n_d test1_d test0_d strobe_d] [" + " ".join(f"{line}_d" for line in LINES) + "] sequencer",
+            ".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/cosim/tscan_sequencer.vvp\"] delay=1n",
+            "alines [" + " ".join(f"{line}_d" for line in LINES) + "] [" + " ".join(f"{line}_o" for line in LINES) + "] line_out",
+            ".model line_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=200p t_fall=200p"]
     for line in LINES:
-        out.append(f"v{line} {line}_src 0 pwl({pwl(events[line])})")
-        out.append(f"r{line} {line}_src {line} 1k")
+        out.append(f"r{line} {line}_o {line} 1k")
+    shifted = [f"v(x1.xmux.{line}_s)" for line in LINES]
     out += ["",
             ".control",
             "set num_threads=1",
-            "save v(out) v(tbus) v(x1.inp_int) i(vin) " + " ".join(f"@{device}[ids]" for device in FOLD),
+            "save v(out) v(tbus) v(x1.inp_int) i(vin) " + " ".join(shifted) + " "
+            + " ".join(f"@{device}[ids]" for device in FOLD),
             f"tran 5n {us(stop)} 0 20n",
             "* tails by KCL at the summing stage's fold nodes",
             f"let tail_n = @{FOLD[0]}[ids] + @{FOLD[1]}[ids] - @{FOLD[2]}[ids] - @{FOLD[3]}[ids]",
             f"let tail_p = @{FOLD[6]}[ids] + @{FOLD[7]}[ids] - @{FOLD[4]}[ids] - @{FOLD[5]}[ids]",
             "let own = v(out) - v(x1.inp_int)",
+            "let half = supply/2",
+            "let wrong = 0",
             "set bus_err = 0",
             "set tail_off = 0",
             "set tail_on_min = 1",
             "set tail_on_max = 0"]
-    for override, tap, t_in, t_out in reads:
-        if (override, tap) in HEADROOM:
+    for code, override, step, time in reads:
+        tap = step // 2
+        name = override or "both"
+        out += [f"* {name}, step {step}",
+                "let bad = 0"]
+        for line, high in expected(code, override, step).items():
+            relation = "lt" if high else "gt"
+            out += [f"meas tran line_v find v(x1.xmux.{line}_s) at={us(time)}",
+                    f"if line_v {relation} half",
+                    "  let bad = 1",
+                    "end"]
+        if step % 2 == 0:
+            out += [f"meas tran tap_v find v(tbus) at={us(time)}",
+                    f"let tap_dev = abs(tap_v - supply*{TAP_FRACTION[tap]:.6f})",
+                    f"if tap_dev gt {TAP_TOLERANCE}",
+                    "  let bad = 1",
+                    "end",
+                    f"meas tran bus_in find v(tbus) at={us(time)}"]
+        out += ["let wrong = wrong + bad"]
+        if step % 2 == 0 or (override, tap) in HEADROOM:
             continue
-        out += [f"* {override or 'both'}, tap {tap}",
-                f"meas tran bus_in find v(tbus) at={us(t_in)}",
-                f"meas tran bus_out find v(tbus) at={us(t_out)}",
-                f"meas tran own_v find own at={us(t_out)}",
+        out += [f"meas tran bus_out find v(tbus) at={us(time)}",
+                f"meas tran own_v find own at={us(time)}",
                 "let err = abs((bus_out - bus_in) - own_v)*1000",
                 "if err gt $bus_err",
                 "  set bus_err = \"$&err\"",
                 "end"]
         if override:
             on, off = ("tail_n", "tail_p") if override == "nonly" else ("tail_p", "tail_n")
-            out += [f"meas tran on find {on} at={us(t_out)}",
-                    f"meas tran off find {off} at={us(t_out)}",
+            out += [f"meas tran on find {on} at={us(time)}",
+                    f"meas tran off find {off} at={us(time)}",
                     "let off = abs(off)",
                     "let on = abs(on)",
                     "if off gt $tail_off",
@@ -131,16 +219,17 @@ def deck():
                     "  set tail_on_max = \"$&on\"",
                     "end"]
     out += ["",
-            "* every line drops at once at the high tap",
+            "* reset at the high tap clears every line at once",
             "let iin = abs(i(vin))",
-            f"meas tran inp_peak max iin from={us(drop)} to={us(stop)}",
-            f"meas tran inp_charge integ iin from={us(drop)} to={us(stop)}",
+            f"meas tran inp_peak max iin from={us(reset)} to={us(stop)}",
+            f"meas tran inp_charge integ iin from={us(reset)} to={us(stop)}",
             "let tail_off_ua = $tail_off*1e6",
             "let tail_on_min_ua = $tail_on_min*1e6",
             "let tail_on_max_ua = $tail_on_max*1e6",
             "let inp_peak_ua = inp_peak*1e6",
             "let inp_charge_pc = inp_charge*1e12",
             "echo \"bus_err_mv = $bus_err\"",
+            "echo \"wrong_steps = $&wrong\"",
             "echo \"tail_off_ua = $&tail_off_ua\"",
             "echo \"tail_on_min_ua = $&tail_on_min_ua\"",
             "echo \"tail_on_max_ua = $&tail_on_max_ua\"",

@@ -181,6 +181,23 @@ specification and the kit's model cards unless a run is named.
      - Log deleted and logs ignored, the record made when the test runs, no
        skip, README worded as it is.
      - CI
+   * - CR-8
+     - major
+     - The planned model fault, M126's gate on VSSA in the P-tail limiter,
+       is invisible in normal mode. I(M123) stays below Ib6 there (34 uA at
+       tt), so the gm moves by about 4% at one point and no row fails.
+     - The model's fault is a normal-mode steering slip instead, the
+       square-root reference sink in the bias block at half its size.
+     - fault steering_slip on the model's gm flatness row
+   * - CR-9
+     - major
+     - test_scan passes with the bus gates exchanged (the error is twice the
+       offset, at most 0.13 mV at tt against 1 mV) or with the taps stuck at
+       the middle tap (about 0.02 mV).
+     - tscan also judges the sequence. At each read it checks which tap line,
+       bus gate and mode lines the level shifters drive, and that the bus
+       input lies within 50 mV of its tap's nominal voltage.
+     - row tscan_wrong_steps, every corner
    * - CR-10
      - major
      - A finger exchanged whole between the two devices of a pair leaves each

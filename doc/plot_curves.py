@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Makes the datasheet's curves (doc/*.png) from the records of a signoff run.
+
+Run it after `make test` (or `signoff run signoff/amarail.toml`), which leaves
+each bench's run folders in build/signoff/amarail/spec/BENCH/CORNER/.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+FIGURE_WIDTH = 6.4
+DPI = 80
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """Whitespace table with `columns` numbers a row; '#' lines are comments."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != columns:
+            raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: non-numeric field in '{line.strip()}'")
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: non-finite value")
+        rows.append(values)
+    if not rows:
+        raise RecordError(f"{path}: no rows")
+    return np.array(rows)
+
+
+def figure_from_log(path, name):
+    """The number printed as 'name = number' in a run log, exactly once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise RecordError(f"{path}: {len(found)} lines of '{name} = ...'")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RecordError(f"{path}: '{found[0]}' is not a number")
+    if not math.isfinite(value):
+        raise RecordError(f"{path}: {name} is {found[0]}")
+    return value
+
+
+def figure(plt, height=3.6):
+    fig, axis = plt.subplots(figsize=(FIGURE_WIDTH, height), dpi=DPI)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def save(fig, name, out, source):
+    fig.text(0.99, 0.01, f"doc/plot_curves.py, {source}", ha="right", va="bottom",
+             fontsize=6, alpha=0.6)
+    fig.tight_layout()
+    fig.savefig(out / name, metadata={"Software": "doc/plot_curves.py"})
+
+
+def ugf_against_cm(plt, runs, out):
+    fig, axis = figure(plt)
+    drawn = 0
+    for corner in CORNERS:
+        path = runs / "openloop" / corner / "ugf_cm.txt"
+        if not path.exists():
+            continue
+        table = read_columns(path, 2)
+        axis.plot(table[:, 0], table[:, 1] / 1e6, marker=".", label=corner)
+        drawn += 1
+    if not drawn:
+        raise RecordError("no openloop/*/ugf_cm.txt")
+    axis.set_xlabel("input common mode (V)")
+    axis.set_ylabel("open-loop UGF (MHz)")
+    axis.legend(fontsize=8)
+    save(fig, "ugf_vs_cm.png", out, "openloop bench, extracted input stage")
+
+
+def bode(plt, runs, out, corner="tt"):
+    table = read_columns(runs / "openloop" / corner / "openloop_ac.txt", 4)
+    frequency, gain, phase = table[:, 0], table[:, 1], table[:, 3]
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_WIDTH, 4.4), dpi=DPI)
+    top.semilogx(frequency, gain)
+    top.set_ylabel("gain (dB)")
+    bottom.semilogx(frequency, np.degrees(np.unwrap(np.radians(phase))))
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", alpha=0.3)
+    save(fig, "openloop_bode.png", out, f"openloop bench at {corner}, mid-rail, extracted input stage")
+
+
+def offset_histogram(plt, runs, out):
+    folders = sorted((runs / "offset").glob("tt_sample_*"))
+    if not folders:
+        raise RecordError("no offset/tt_sample_* folders")
+    mid = [figure_from_log(folder / "run.log", "vos_mid_mv") for folder in folders]
+    shift = [figure_from_log(folder / "run.log", "vos_shift_mv") for folder in folders]
+    fig, axis = figure(plt)
+    bins = np.linspace(min(mid + shift), max(mid + shift), 16)
+    axis.hist(mid, bins=bins, alpha=0.6, label="offset at mid-rail")
+    axis.hist(shift, bins=bins, alpha=0.6, label="offset shift, VDDA-0.3 V less 0.3 V")
+    axis.set_xlabel("mV")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8)
+    save(fig, "offset_histogram.png", out, f"offset bench, tt, {len(folders)} mismatch samples")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(ROOT / "build/signoff/amarail/spec"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    options = parser.parse_args()
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs, out = Path(options.runs), Path(options.out)
+    try:
+        ugf_against_cm(plt, runs, out)
+        bode(plt, runs, out)
+        offset_histogram(plt, runs, out)
+    except RecordError as error:
+        print(f"plot_curves: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import plot_curves  # noqa: E402
+
+
+def write(tmp_path, text, name="record.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_columns_known_answer(tmp_path):
+    path = write(tmp_path, "# vcm ugf\n0.1 4.5E+06\n0.15 4.4e6\n")
+    table = plot_curves.read_columns(path, 2)
+    assert table.shape == (2, 2)
+    assert table[0, 0] == 0.1 and table[1, 1] == 4.4e6
+
+
+@pytest.mark.parametrize("text", ["0.1 4.5e6 7\n", "0.1 four\n", "0.1 nan\n", "# only a header\n", ""])
+def test_columns_bad_input_fails(tmp_path, text):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_columns(write(tmp_path, text), 2)
+
+
+def test_columns_missing_file_fails(tmp_path):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_figure_from_log_known_answer(tmp_path):
+    path = write(tmp_path, "noise\nvos_mid_mv = -0.356297\nvos_shift_mv = 0.11099\n", "run.log")
+    assert plot_curves.figure_from_log(path, "vos_mid_mv") == -0.356297
+    assert plot_curves.figure_from_log(path, "vos_shift_mv") == 0.11099
+
+
+@pytest.mark.parametrize("text", [
+    "vos_shift_mv = 0.1\n",                          # missing
+    "vos_mid_mv = 0.1\nvos_mid_mv = 0.2\n",          # twice
+    "vos_mid_mv = 0.1x\n",                           # garbled
+    "vos_mid_mv = nan\n",                            # not finite
+])
+def test_figure_from_log_bad_input_fails(tmp_path, text):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.figure_from_log(write(tmp_path, text, "run.log"), "vos_mid_mv")

@@ -203,3 +203,30 @@ capacitor from 29 um to 26.5 um square:
 The second trial meets every row it touched, but with under 2 degrees, 1% and
 21 uA to spare, so it was not taken. The case stays in the pending list
 until the output stage has margin of its own.
+
+## Test scan with the sequencer in d_cosim took 25 minutes a corner
+
+With the sequencer acting through d_cosim and a free-running 50 MHz clock on
+the CLK pin, the scan of three codes (96 us) did not finish in 12 minutes at
+tt, and a 10 us slice of it took 180 s for 35 000 timepoints. The scan with
+the control lines driven by sources had taken 94 s in all. Every clock edge
+is a breakpoint, and the 20 fF pin capacitors behind 1 kOhm gave 20 ps
+corners that the truncation error had to resolve (3 us slices: 10 800
+timepoints with the capacitors, 3 900 without them, 220 with the clock held
+low). No device couples CLK to the analog blocks, and the sequencer is static.
+The tester now clocks in 0.7 us bursts around each of its own edges, and the
+pin capacitors are left out (tscan, tt: 4.5 minutes).
+
+## Time reversal in Icarus under d_cosim
+
+The first scan with clock bursts printed "time reversal in Icarus Shim VPI"
+at 62.97 us (tscan, tt), where the change from P only to both pairs turns
+the taps back on, and signoff voided the run although every figure was
+printed. d_cosim cannot take back a timestep, and an analog step that held a
+clock edge was rejected after Icarus had run to its end. With the
+sequencer's outputs leaving d_cosim 200 ps after the edge, the control lines
+began to switch within that step. Limiting the analog step to 2 ns did not
+help, and 2 ns with 1 ns bridge delays stopped at the first strobe with a
+timestep too small on BUS_IN. A delay of 1 ns in d_cosim alone ran clean
+(tscan, tt, 5.5 minutes), and the figures did not move (bus error 0.0228 mV
+in both runs).

@@ -95,9 +95,10 @@ specification and the kit's model cards unless a run is named.
      - Lengths of 0.6 um (N) and 0.5 um (P) are the condition for the kit's
        3.3 V gate rating, and VDDA reaches 3.6 V.
      - Those lengths on every device that can see the full supply. The
-       datasheet will list the devices and state the exposure of up to 0.3 V.
-     - not covered yet: the operating-point table of gate voltages at ff_hot
-       comes with the datasheet
+       datasheet lists the devices and states the exposure of up to 0.3 V.
+     - gates bench (largest gate voltage of every hv device over four
+       operating states, at every corner), its table at ff_hot in the
+       datasheet, row gate_within_supply
    * - DR-11
      - minor
      - The noise estimate of 23 nV/rtHz left out the folding sources.
@@ -196,7 +197,10 @@ specification and the kit's model cards unless a run is named.
        the middle tap (about 0.02 mV).
      - tscan also judges the sequence. At each read it checks which tap line,
        bus gate and mode lines the level shifters drive, and that the bus
-       input lies within 50 mV of its tap's nominal voltage.
+       input lies within 50 mV of its tap's nominal voltage. With the
+       sequencer's bus gates exchanged the scan reads a bus error of
+       0.032 mV and 18 wrong steps (tscan at tt on a scratch copy of the
+       RTL, not kept).
      - row tscan_wrong_steps, every corner
    * - CR-10
      - major

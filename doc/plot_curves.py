@@ -106,7 +106,8 @@ def bode(plt, runs, out, corner="tt"):
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_WIDTH, 4.4), dpi=DPI)
     top.semilogx(frequency, gain)
     top.set_ylabel("gain (dB)")
-    bottom.semilogx(frequency, np.degrees(np.unwrap(np.radians(phase))))
+    # vp() gives radians
+    bottom.semilogx(frequency, np.degrees(np.unwrap(phase)))
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     for axis in (top, bottom):
@@ -130,6 +131,74 @@ def offset_histogram(plt, runs, out):
     save(fig, "offset_histogram.png", out, f"offset bench, tt, {len(folders)} mismatch samples")
 
 
+def harmonic_levels(signal, periods, count=10):
+    """Level of harmonics 1..count in dB below the fundamental, from whole periods."""
+    amplitude = 2 * np.abs(np.fft.rfft(signal - signal.mean())) / len(signal)
+    fundamental = amplitude[periods]
+    if fundamental <= 0:
+        raise RecordError("no fundamental in the record")
+    return [20 * math.log10(max(amplitude[h * periods], 1e-15) / fundamental)
+            for h in range(1, count + 1)]
+
+
+def thd_spectrum(plt, runs, out, corner="tt", frequency=10e3, periods=2):
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "model"))
+    import thd_fft
+    import amarail_model
+    import block_runs
+
+    try:
+        time, wave, _ = thd_fft.read_record(runs / "thd" / corner / "thd_wave.txt")
+        window = thd_fft.last_periods(time, frequency, periods)
+    except thd_fft.RecordError as error:
+        raise RecordError(str(error))
+    transistors = harmonic_levels(wave[window], periods)
+
+    # the model's follower with the thd bench's stimulus and sampling
+    try:
+        amp = block_runs.read_amplifier(runs / "model" / corner)
+    except (block_runs.BlockRunError, amarail_model.ModelError) as error:
+        raise RecordError(str(error))
+    substeps, record_step = 20, 0.5e-6
+    count = round((periods + 1) / frequency / record_step) * substeps
+    step = record_step / substeps
+    model_time = np.arange(count + 1) * step
+    model_out = amarail_model.follow(amp, step, amp.mid + 1.3 * np.sin(2 * math.pi * frequency * model_time))
+    model_time, model_out = model_time[::substeps], model_out[::substeps]
+    model = harmonic_levels(model_out[thd_fft.last_periods(model_time, frequency, periods)], periods)
+
+    fig, axis = figure(plt)
+    order = np.arange(2, 11)
+    axis.bar(order - 0.2, transistors[1:], width=0.4, label="transistors (thd bench)")
+    axis.bar(order + 0.2, model[1:], width=0.4, label="model")
+    axis.set_xticks(order)
+    axis.set_xlabel("harmonic of 10 kHz")
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-160, 0)
+    axis.legend(fontsize=8)
+    save(fig, "thd_spectrum.png", out, f"thd and model benches at {corner}, 2.6 Vpp follower, extracted input stage")
+
+
+def noise_spectrum(plt, runs, out):
+    fig, axis = figure(plt)
+    drawn = 0
+    for corner in CORNERS:
+        path = runs / "model" / corner / "noise_table.txt"
+        if not path.exists():
+            continue
+        table = read_columns(path, 2)
+        axis.loglog(table[:, 0], table[:, 1], label=corner)
+        drawn += 1
+    if not drawn:
+        raise RecordError("no model/*/noise_table.txt")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(fig, "noise_spectrum.png", out, ".noise in the model bench, extracted input stage")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/amarail/spec"))
@@ -145,6 +214,8 @@ def main():
         ugf_against_cm(plt, runs, out)
         bode(plt, runs, out)
         offset_histogram(plt, runs, out)
+        thd_spectrum(plt, runs, out)
+        noise_spectrum(plt, runs, out)
     except RecordError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

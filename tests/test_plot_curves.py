@@ -46,3 +46,20 @@ def test_figure_from_log_known_answer(tmp_path):
 def test_figure_from_log_bad_input_fails(tmp_path, text):
     with pytest.raises(plot_curves.RecordError):
         plot_curves.figure_from_log(write(tmp_path, text, "run.log"), "vos_mid_mv")
+
+
+def test_harmonic_levels_known_answer():
+    import numpy as np
+    periods, samples = 2, 400
+    phase = 2 * np.pi * periods * np.arange(samples) / samples
+    signal = np.sin(phase) + 0.01 * np.sin(3 * phase) + 0.001 * np.sin(2 * phase)
+    levels = plot_curves.harmonic_levels(signal, periods, count=3)
+    assert levels[0] == pytest.approx(0.0, abs=1e-9)
+    assert levels[1] == pytest.approx(-60.0, abs=0.01)
+    assert levels[2] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_harmonic_levels_without_fundamental_fails():
+    import numpy as np
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.harmonic_levels(np.zeros(100), 2)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest gate-to-channel voltage of every hv device class, from operating points."""
+"""Largest gate-to-channel voltage of every hv device class at four operating states."""
 
 import math
 import os
@@ -33,31 +33,6 @@ def device_names(text):
     if not names:
         raise ShowError("no hv devices in the operating point")
     return names
-
-
-def parse_values(text, names):
-    """Device name -> {vgs, vds, vsb} from '@NAME[PARAM] = VALUE' lines."""
-    devices = {name: {} for name in names}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = re.match(r"^@(\S+)\[(vgs|vds|vsb)\] = (\S+)$", line.strip())
-        if not match:
-            continue
-        name, parameter, field = match.groups()
-        if name not in devices:
-            raise ShowError(f"line {number}: unknown device {name}")
-        try:
-            value = float(field)
-        except ValueError:
-            raise ShowError(f"line {number}: '{field}' is not a number")
-        if not math.isfinite(value):
-            raise ShowError(f"line {number}: {field} for {name}")
-        if parameter in devices[name]:
-            raise ShowError(f"line {number}: {parameter} of {name} given twice")
-        devices[name][parameter] = value
-    for name, values in devices.items():
-        if set(values) != {"vgs", "vds", "vsb"}:
-            raise ShowError(f"{name}: missing {sorted({'vgs', 'vds', 'vsb'} - set(values))}")
-    return devices
 
 
 def gate_voltage(values):
@@ -112,10 +87,10 @@ def summarise(table):
     return summary
 
 
-def deck(state, request):
+def deck(level, high, control):
+    """The follower with its input at level and the control lines in high at 1 us."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = Path(__file__).resolve().parent.parent
-    _, level, high = state
     out = ["Amarail gate voltages at one operating state",
            f".include {header}",
            f".include {netlist}",
@@ -129,13 +104,16 @@ def deck(state, request):
            "cload out 0 12p",
            "ctbus tbus 0 2p",
            "rtbus tbus 0 1g",
-           f"vin src 0 {level}",
+           f"vin src 0 pwl(0 {{vdd/2}} 1u {{vdd/2}} 1.1u {level})",
            "rin src inp 1k",
            "vfb out inn 0"]
     for line in LINES:
-        out += [f"v{line} {line}_src 0 {'{vddd}' if line in high else '0'}",
+        # the pins are cut off before any tap or feedback gate closes
+        start = 1.0 if line in ("ladder_en", "pin_off", "nonly", "ponly") else 1.1
+        level_on = "{vddd}" if line in high else "0"
+        out += [f"v{line} {line}_src 0 pwl(0 0 {start}u 0 {start + 0.002:.3f}u {level_on})",
                 f"r{line} {line}_src {line} 1k"]
-    out += [".control", "set num_threads=1", "op"] + request + [".endc", ".end"]
+    out += [".control", "set num_threads=1"] + control + [".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -149,17 +127,50 @@ def ngspice(text, path):
     return result.stdout
 
 
-def run_state(state, folder, index):
-    """The devices come from one operating point, their voltages from a second."""
-    names = device_names(ngspice(deck(state, ["print all"]), folder / f"gate_names{index}.sp"))
-    request = [f"print @{name}[vgs] @{name}[vds] @{name}[vsb]" for name in names]
-    return parse_values(ngspice(deck(state, request), folder / f"gate_state{index}.sp"), names)
+def parse_last_row(text, names):
+    """Device name -> {vgs, vds, vsb} from the last row of a wrdata record.
+
+    wrdata writes the time and the value of each vector in turn, so a row has
+    two columns for each of the three parameters of every device."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise ShowError("empty wrdata record")
+    width = 2 * 3 * len(names)
+    for number, row in enumerate(rows, 1):
+        if len(row) != width:
+            raise ShowError(f"row {number}: {len(row)} columns, expected {width}")
+    try:
+        last = [float(field) for field in rows[-1]]
+    except ValueError:
+        raise ShowError(f"last row does not parse: {' '.join(rows[-1])[:80]}")
+    if not all(math.isfinite(value) for value in last):
+        raise ShowError("non-finite value in the last row")
+    if len(set(last[0::2])) != 1:
+        raise ShowError("the time columns of the last row differ")
+    values = last[1::2]
+    return {name: {"vgs": values[3 * index], "vds": values[3 * index + 1], "vsb": values[3 * index + 2]}
+            for index, name in enumerate(names)}
+
+
+def run_state(state, names, folder, index):
+    """Each state is reached by a transient from the normal-mode operating point, as on the tester."""
+    _, level, high = state
+    vectors = " ".join(f"@{name}[{parameter}]" for name in names for parameter in ("vgs", "vds", "vsb"))
+    record = f"gate_state{index}.txt"
+    control = [f"save {vectors}", "tran 10n 15u", f"wrdata {record} {vectors}"]
+    ngspice(deck(level, high, control), folder / f"gate_state{index}.sp")
+    try:
+        text = (folder / record).read_text()
+    except OSError as error:
+        raise ShowError(f"cannot read {record}: {error.strerror}")
+    return parse_last_row(text, names)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        results = [(state[0], run_state(state, folder, index)) for index, state in enumerate(STATES)]
+        names = device_names(ngspice(deck("{vdd/2}", [], ["op", "print all"]), folder / "gate_names.sp"))
+        results = [(state[0], run_state(state, names, folder, index)) for index, state in enumerate(STATES)]
         table = by_class(worst_by_device(results))
     except (ShowError, KeyError, OSError) as error:
         print(f"gate_stress: {error}", file=sys.stderr)

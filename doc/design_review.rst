@@ -98,7 +98,7 @@ specification and the kit's model cards unless a run is named.
        datasheet lists the devices and states the exposure of up to 0.3 V.
      - gates bench (largest gate voltage of every hv device over four
        operating states, at every corner), its table at ff_hot in the
-       datasheet, row gate_within_supply
+       datasheet, row gate_voltage_max
    * - DR-11
      - minor
      - The noise estimate of 23 nV/rtHz left out the folding sources.

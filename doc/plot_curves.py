@@ -69,6 +69,34 @@ def figure_from_log(path, name):
     return value
 
 
+def read_ugf(path):
+    """Common mode and UGF from the open-loop bench's record.
+
+    A point whose operating point was lost has a common mode and no UGF; it
+    comes back as nan, so that the curve shows the gap."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}")
+    points = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) > 2:
+            raise RecordError(f"{path}:{number}: expected 1 or 2 columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: non-numeric field in '{line.strip()}'")
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: non-finite value")
+        points.append((values[0], values[1] if len(values) == 2 else math.nan))
+    if not any(math.isfinite(ugf) for _, ugf in points):
+        raise RecordError(f"{path}: no UGF")
+    return np.array(points)
+
+
 def figure(plt, height=3.6):
     fig, axis = plt.subplots(figsize=(FIGURE_WIDTH, height), dpi=DPI)
     axis.grid(True, alpha=0.3)
@@ -89,8 +117,10 @@ def ugf_against_cm(plt, runs, out):
         path = runs / "openloop" / corner / "ugf_cm.txt"
         if not path.exists():
             continue
-        table = read_columns(path, 2)
-        axis.plot(table[:, 0], table[:, 1] / 1e6, marker=".", label=corner)
+        table = read_ugf(path)
+        lost = int(np.sum(np.isnan(table[:, 1])))
+        label = corner + (f" ({lost} points lost)" if lost else "")
+        axis.plot(table[:, 0], table[:, 1] / 1e6, marker=".", label=label)
         drawn += 1
     if not drawn:
         raise RecordError("no openloop/*/ugf_cm.txt")

@@ -11,12 +11,9 @@ NMOS = "n.x1.xmux.xls_tap0_b_n.nsg13_hv_nmos"
 PMOS = "n.x1.xin.x17.nsg13_hv_pmos"
 
 
-def values_text(rows):
-    return "\n".join(f"@{name}[{parameter}] = {value}" for name, parameter, value in rows)
-
-
-def full(name, vgs, vds, vsb):
-    return [(name, "vgs", vgs), (name, "vds", vds), (name, "vsb", vsb)]
+def record(rows):
+    """wrdata rows: time then value, for vgs, vds and vsb of each device in turn."""
+    return "\n".join(" ".join(f"{time} {value}" for value in values) for time, values in rows) + "\n"
 
 
 def test_names_from_print_all():
@@ -29,28 +26,24 @@ def test_no_devices_fails():
         gate_stress.device_names("g = 1.5\ny = 2.0\n")
 
 
-def test_values_known_answer():
-    text = values_text(full(NMOS, "3.6", "0.01", "-1e-9") + full(PMOS, "1.2e+00", "3.3", "0"))
-    devices = gate_stress.parse_values(text, [NMOS, PMOS])
+def test_last_row_known_answer():
+    text = record([("0", ["0", "0", "0", "0", "0", "0"]),
+                   ("1.5e-05", ["3.6", "0.01", "-1e-9", "1.2", "3.3", "0"])])
+    devices = gate_stress.parse_last_row(text, [NMOS, PMOS])
     assert devices[NMOS] == {"vgs": 3.6, "vds": 0.01, "vsb": -1e-9}
-    assert devices[PMOS]["vds"] == 3.3
+    assert devices[PMOS] == {"vgs": 1.2, "vds": 3.3, "vsb": 0.0}
 
 
-@pytest.mark.parametrize("rows", [
-    full(NMOS, "3.6", "0.01", "0")[:2],               # vsb missing
-    full(NMOS, "nan", "0.01", "0"),                    # not finite
-    full(NMOS, "3.6x", "0.01", "0"),                   # garbled number
-    full(NMOS, "3.6", "0.01", "0") + [(NMOS, "vgs", "1.0")],   # given twice
-    full(NMOS, "3.6", "0.01", "0") + full("n.x9.nsg13_hv_nmos", "1", "1", "1"),  # unknown
+@pytest.mark.parametrize("text", [
+    "",                                                       # empty
+    record([("1e-6", ["3.6", "0.01"])]),                      # a column short
+    record([("1e-6", ["3.6", "0.01", "x"])]),                 # garbled
+    record([("1e-6", ["3.6", "nan", "0"])]),                  # not finite
+    "1e-6 3.6 2e-6 0.01 1e-6 0\n",                           # times differ
 ])
-def test_values_bad_input_fails(rows):
+def test_last_row_bad_input_fails(text):
     with pytest.raises(gate_stress.ShowError):
-        gate_stress.parse_values(values_text(rows), [NMOS])
-
-
-def test_empty_values_fail():
-    with pytest.raises(gate_stress.ShowError):
-        gate_stress.parse_values("", [NMOS])
+        gate_stress.parse_last_row(text, [NMOS])
 
 
 def test_gate_voltage_takes_drain_side():

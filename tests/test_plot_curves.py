@@ -63,3 +63,16 @@ def test_harmonic_levels_without_fundamental_fails():
     import numpy as np
     with pytest.raises(plot_curves.RecordError):
         plot_curves.harmonic_levels(np.zeros(100), 2)
+
+
+def test_ugf_record_keeps_lost_points_as_gaps(tmp_path):
+    import math
+    table = plot_curves.read_ugf(write(tmp_path, "# vcm ugf\n0.6 4.9E+06\n0.65 \n0.7 4.8e6\n"))
+    assert table[0, 1] == 4.9e6 and table[2, 0] == 0.7
+    assert math.isnan(table[1, 1])
+
+
+@pytest.mark.parametrize("text", ["0.6 4.9e6 1\n", "0.6 x\n", "0.65\n0.7\n", "0.6 inf\n", ""])
+def test_ugf_record_bad_input_fails(tmp_path, text):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_ugf(write(tmp_path, text))

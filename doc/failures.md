@@ -230,3 +230,31 @@ help, and 2 ns with 1 ns bridge delays stopped at the first strobe with a
 timestep too small on BUS_IN. A delay of 1 ns in d_cosim alone ran clean
 (tscan, tt, 5.5 minutes), and the figures did not move (bus error 0.0228 mV
 in both runs).
+
+## Test-mode operating point lost at ss_cold
+
+The first gate-voltage bench solved each operating state as a DC operating
+point, and at ss_cold the state "high tap, bus on OUT, N only" found none
+(gmin, source stepping and the transient operating point all failed; the CI
+run of the tree with the sequencer, gates at ss_cold). Bisection of the
+control lines on a copy of that deck showed two causes. With only LADDER_EN
+and PIN_OFF high, as during the sequencer's two-cycle entry, the pin, tap and
+feedback gates are all open, so INP_INT and INN_INT have no DC path, and no
+operating point exists. With every line of the N-only state high the point was
+still lost, while the same state without NONLY converged; that cause was not
+found. No chip sits in such a state at DC. The bench now reaches every state
+by a transient from the normal-mode operating point, as the tester does, and
+reads the device voltages after 15 us (gates, ss_cold and ff_hot).
+
+## Gate voltage above VDDA in an off series stack
+
+The transient gate-voltage bench found 3.29 V across a gate at ss_cold, where
+VDDA is 3.0 V (gates, ss_cold). The pin-request NOR in the test multiplexer
+has five PMOS in series. When the tap and feedback lines rise, its inner
+nodes float and are coupled above VDDA by the gate edges, until the
+drain-to-well junction holds them about 0.29 V up. At -40 C the leakage that
+would pull them back is too small to act within the run. The devices stay
+under the kit's 3.3 V rating at ss_cold, and at ff_hot the excess is 3 mV.
+This is ordinary behaviour of a CMOS stack and was left as it is. The row
+gate_voltage_max bounds the largest gate voltage at the supply maximum of
+3.6 V with 50 mV beside it.

@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 RATING = 3.3
+# a device at exactly the rating is not counted over it
+ROUNDING = 1e-3
 LINES = ["ladder_en", "tap0", "tap1", "tap2", "pin_off", "fb_en",
          "bus_out", "bus_in", "nonly", "ponly"]
 BLOCKS = {"xmux": "test_mux", "xbias": "bias", "xin": "input_stage",
@@ -74,7 +76,7 @@ def by_class(worst):
         largest, count, over, where = table.get(key, (-1.0, 0, 0, ""))
         if voltage > largest:
             largest, where = voltage, state
-        table[key] = (largest, count + 1, over + (voltage > RATING), where)
+        table[key] = (largest, count + 1, over + (voltage > RATING + ROUNDING), where)
     return table
 
 

@@ -79,3 +79,10 @@ def test_classes_merge_the_control_lines_and_count_over_rating():
 def test_unexpected_name_fails():
     with pytest.raises(gate_stress.ShowError):
         gate_stress.device_class("m.x1.xm1")
+
+
+def test_a_device_at_the_rating_is_not_over_it():
+    worst = {NMOS: (3.3000004, "a"), PMOS: (3.302, "b")}
+    table = gate_stress.by_class(worst)
+    assert table[("test_mux", "xls_*_b_n", "nmos")][2] == 0
+    assert table[("input_stage", "extracted device", "pmos")][2] == 1

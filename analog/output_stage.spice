@@ -2,16 +2,17 @@
 .subckt output_stage VDDA VSSA GP GN OUT MCP MCN IABP IABN VABP VABN
 
 * output pair
-* six times the stack replicas for about 60 uA quiescent current.
+* Twelve times the stack replicas, about 120 uA quiescent current. The output
+* pole then sits high enough for Miller capacitors small enough to keep the
+* loop UGF above 4 MHz with the capacitors at wcs (ff, 105 C, 3.6 V).
 * Both see the full supply, so L is 0.5 um (P) and 0.6 um (N).
-xm1 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.5u ng=6
-xm2 OUT GN VSSA VSSA sg13_hv_nmos w=24u l=0.6u ng=4
+xm1 OUT GP VDDA VDDA sg13_hv_pmos w=120u l=0.5u ng=12
+xm2 OUT GN VSSA VSSA sg13_hv_nmos w=48u l=0.6u ng=8
 
 * Miller capacitors
-* about 1.25 pF each, bottom plate on OUT. Sized up from 1.1 pF for phase
-* margin at ff_hot, where the P pair works.
-xc1 MCP OUT cap_cmim w=29u l=29u
-xc2 MCN OUT cap_cmim w=29u l=29u
+* about 1.1 pF each, bottom plate on OUT
+xc1 MCP OUT cap_cmim w=27u l=27u
+xc2 MCN OUT cap_cmim w=27u l=27u
 
 * PMOS bias stack
 * one output finger, then half the class-AB PMOS

@@ -26,8 +26,10 @@ class RecordError(Exception):
     pass
 
 
-def read_columns(path, columns):
-    """Whitespace table with `columns` numbers a row; '#' lines are comments."""
+def read_rows(path, widths):
+    """Rows of numbers from a whitespace table; '#' lines are comments.
+
+    Every row must have one of the column counts in widths."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -37,8 +39,9 @@ def read_columns(path, columns):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != columns:
-            raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        if len(fields) not in widths:
+            raise RecordError(f"{path}:{number}: expected {' or '.join(map(str, sorted(widths)))}"
+                              f" columns, found {len(fields)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -48,7 +51,11 @@ def read_columns(path, columns):
         rows.append(values)
     if not rows:
         raise RecordError(f"{path}: no rows")
-    return np.array(rows)
+    return rows
+
+
+def read_columns(path, columns):
+    return np.array(read_rows(path, {columns}))
 
 
 def figure_from_log(path, name):
@@ -74,24 +81,7 @@ def read_ugf(path):
 
     A point whose operating point was lost has a common mode and no UGF; it
     comes back as nan, so that the curve shows the gap."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    points = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) > 2:
-            raise RecordError(f"{path}:{number}: expected 1 or 2 columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: non-numeric field in '{line.strip()}'")
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: non-finite value")
-        points.append((values[0], values[1] if len(values) == 2 else math.nan))
+    points = [(row[0], row[1] if len(row) == 2 else math.nan) for row in read_rows(path, {1, 2})]
     if not any(math.isfinite(ugf) for _, ugf in points):
         raise RecordError(f"{path}: no UGF")
     return np.array(points)

@@ -200,15 +200,22 @@ capacitor from 29 um to 26.5 um square:
   row;
 - output pair twice as wide: 4.19 MHz at ff_res_wcs, 56.6 degrees and 19.1% at
   ff_hot, and 379 uA of supply current at tt (idd, tt).
-The second trial meets every row it touched, but with under 2 degrees, 1% and
-21 uA to spare, so it was not taken. The case stays in the pending list
-until the output stage has margin of its own.
+The second trial met every row it touched, but with under 2 degrees, 1% and
+21 uA to spare, so it was not taken at first. A third trial kept the twice
+wider output pair and gave the Miller capacitors 27 um: 4.06 MHz at
+ff_res_wcs, 57.6 degrees and 18.0% overshoot at ff_hot, and 379 uA at tt
+(loop at ff_res_wcs and ff_hot, step at ff_hot, idd at tt, on a scratch
+copy). The Miller-capacitor fault is still caught at ff_hot (53.6 degrees).
+That trial was taken. It spends 62 uA of the supply budget to meet the
+crossing, and leaves 2.6 degrees, 2% and 21 uA of margin at the sign-off
+corners.
 
-## Test scan with the sequencer in d_cosim took 25 minutes a corner
+## Test scan with the sequencer in d_cosim too slow for CI
 
 With the sequencer acting through d_cosim and a free-running 50 MHz clock on
 the CLK pin, the scan of three codes (96 us) did not finish in 12 minutes at
-tt, and a 10 us slice of it took 180 s for 35 000 timepoints. The scan with
+tt, and a 10 us slice of it took 180 s for 35 000 timepoints, which puts the
+whole scan near half an hour a corner. The scan with
 the control lines driven by sources had taken 94 s in all. Every clock edge
 is a breakpoint, and the 20 fF pin capacitors behind 1 kOhm gave 20 ps
 corners that the truncation error had to resolve (3 us slices: 10 800

@@ -265,3 +265,14 @@ under the kit's 3.3 V rating at ss_cold, and at ff_hot the excess is 3 mV.
 This is ordinary behaviour of a CMOS stack and was left as it is. The row
 gate_voltage_max bounds the largest gate voltage at the supply maximum of
 3.6 V with 50 mV beside it.
+
+## Open-loop sweep at ss_cold after the wider output pair
+
+With the output pair twice as wide, the open-loop bench at ss_cold lost the
+operating point of its DC sweep's first point (0.1 V) and of five AC points
+(0.3, 0.4, 0.6, 0.7 and 0.8 V), where it had lost two AC points before (CI run
+on commit e7aa55f, openloop, ss_cold). Every other bench at ss_cold, the
+model's DC sweeps with OUT held and the crossings still converge. The
+open-loop rows were already pending for the same kind of loss, and they stay
+so; the attempts on this loss are recorded under "Open-loop points lost at
+ss_cold with the extracted input stage".

@@ -1,0 +1,279 @@
+# Amarail datasheet
+
+Amarail is a rail-to-rail input and output operational amplifier for a 3.3 V
+microcontroller on IHP SG13G2, built from the kit's sg13_hv MOS devices. A
+complementary input stage has its tail currents steered by a square-root
+circuit, so that sqrt(IN) + sqrt(IP) stays near 2 sqrt(Iref) and the
+transconductance holds over the whole input common-mode range. A folded-cascode
+summing stage, a class-AB output stage with cascoded Miller compensation, a
+bias block and a test multiplexer complete the analog macro. A small test
+sequencer lets the production tester read each input pair's offset on the
+analog test bus.
+
+In normal mode the application closes the loop around INP, INN and OUT, and
+the test multiplexer connects the pins straight to the amplifier. In test mode
+the sequencer disconnects the pins, feeds OUT back to the inverting input,
+drives the non-inverting input from a resistor ladder and routes the
+amplifier's input and output in turn to TBUS.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground |
+| VDDD | supply | logic supply of the sequencer and the level shifters' inputs |
+| INP, INN | analog input | amplifier inputs, rail to rail |
+| OUT | analog output | amplifier output, rail to rail |
+| IBIAS | analog input | bias current sourced into the pin, doubled inside to Iref = 10 uA |
+| TBUS | analog output | shared analog test bus, driven only in test mode |
+| CLK | logic input | sequencer clock |
+| RST_N | logic input | asynchronous reset of the sequencer, active low |
+| TEST[1:0] | logic input | test mode and pair selection, asynchronous |
+| STROBE | logic input | step request, asynchronous |
+
+The ten control lines between the sequencer and the analog macro (LADDER_EN,
+TAP0, TAP1, TAP2, PIN_OFF, FB_EN, BUS_OUT, BUS_IN, NONLY, PONLY) are internal.
+Each enters the macro through a level shifter that gives a low output while
+VDDD is absent or rising, so the amplifier powers up in normal mode in either
+supply order.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Die temperature | -40 | 27 | 105 | C |
+| IBIAS | | 5 | | uA |
+| Load on OUT | | 10 kOhm to mid-supply in parallel with 10 pF, plus 2 pF of test bus | | |
+| Signal source resistance | | 1 | | kOhm |
+| CLK frequency | | 50 | | MHz |
+
+The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
+capacitors at wcs), ff_hot (3.6 V, 105 C, at bcs), sf and fs (3.3 V, 27 C).
+
+## Test modes
+
+| TEST | Mode | Pairs |
+|---|---|---|
+| 00 | normal | both, steered |
+| 01 | test | N pair only |
+| 10 | test | P pair only |
+| 11 | test | both, steered |
+
+In test mode each rising edge of STROBE advances one step, and after the sixth
+step the sequence starts again.
+
+| Step | Tap | Tap voltage | TBUS carries |
+|---|---|---|---|
+| 1 | low | 2/22 VDDA | amplifier input |
+| 2 | low | 2/22 VDDA | OUT |
+| 3 | mid | 11/22 VDDA | amplifier input |
+| 4 | mid | 11/22 VDDA | OUT |
+| 5 | high | 20/22 VDDA | amplifier input |
+| 6 | high | 20/22 VDDA | OUT |
+
+The tester takes the difference of the two readings at each tap, which is the
+selected pair's offset. The tap voltage itself is not known to better than a
+few millivolts, which is why both readings are taken. At the low tap only the
+P pair has headroom and at the high tap only the N pair, so the N-only reading
+at the low tap and the P-only reading at the high tap are stepped through but
+carry no information.
+
+The sequencer breaks every switch before it makes. PIN_OFF rises two CLK
+cycles before a tap line, the tap lines are all low for two cycles between
+taps, the bus gates are low for two cycles between readings, and on exit every
+tap line falls two cycles before PIN_OFF. Interlocks behind the level shifters
+keep the same order whatever the control lines do, so RST_N may be asserted
+at any time. A change of TEST from one test code to another (01 to 10, say)
+passes through the exit and entry sequence with the pins still cut off.
+
+The tester must observe these rules:
+
+| Rule | Value |
+|---|---|
+| STROBE high and low | at least 2 CLK cycles each |
+| First STROBE after a change of TEST | at least 10 CLK cycles later (an earlier edge can be ignored) |
+| STROBE to STROBE | at least 8 CLK cycles (an edge during the two-cycle gap is ignored) |
+| TEST stable before it acts | 2 CLK cycles (a shorter code is ignored) |
+| Settling before a TBUS reading | 5 us (the testbench's reading time) |
+
+CLK may be stopped between steps, because the sequencer is static. The
+testbench clocks in bursts of 0.7 us around each tester edge.
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run signoff/amarail.toml` in the CI run
+on commit e7aa55f (a clean clone, `make test`) and gives the worst of the five
+corners. Source says what was
+simulated: the transistors with the input stage extracted from its layout and
+the other four blocks as schematics with estimated wire loads, the Python
+model with its tables from those transistors at the same corner, the RTL in
+Icarus, or the routed sequencer. Offsets are the mean plus or minus 3 sigma
+of 50 fixed-seed mismatch samples at tt. "Pending" marks a row that stands in
+`signoff/pending`, and a stretch row is printed and gates nothing.
+
+| Row | Limit | Value (worst corner) | Conditions | Source | State |
+|---|---|---|---|---|---|
+| ugf_flat_low | at least 0.8 | 0.921 (ff_hot) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | pending: no figure at ss_cold, where 5 of 57 points lost their operating point (0.914 over the others) |
+| ugf_flat_high | at most 1.2 | 1.038 (ff_hot) | as above, greatest | transistors | pending, same cause (1.003 over the ss_cold points found) |
+| dc_gain | at least 75 dB | 90.9 dB (ff_hot) | open loop, OUT at mid-supply | transistors | pending, same cause (110.7 dB at ss_cold) |
+| loop_ugf | at least 4 MHz | 4.80 MHz (ff_hot) | unity-gain follower, stated load, at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
+| loop_pm | at least 55 deg | 57.6 deg (ff_hot) | as above | transistors | met |
+| thd | at most -66 dB | -72.3 dB (sf) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
+| offset_mid | 3 sigma at most 7.5 mV | 4.02 mV | mid-rail, tt | transistors | met |
+| offset_shift | 3 sigma at most 12 mV | 4.76 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
+| supply_current | at most 400 uA | 379.1 uA | normal mode, tt | transistors | met |
+| ladder_off | at most 100 nA | 1.76 nA (ff_hot) | ladder current in normal mode | transistors | met |
+| noise_density (stretch) | at most 30 nV/rtHz | 76.6 nV/rtHz (ff_hot), 56.2 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
+| dynamic_range (stretch) | at least 100 dB | 88.7 dB (ff_hot), 92.5 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
+| follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
+| follow | at most 10 mV | 0.13 mV (ff_hot) | as above, every corner | transistors | met |
+| step_overshoot | at most 20% | 18.0% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
+| startup | at most 20 us | 6.01 us (ss_cold) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| test_scan | at most 1 mV | 0.026 mV (ff_hot) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| model_thd | at most 3 dB | 0.56 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
+| sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
+| sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
+| flow_drc | 0 | 0 | detailed-route DRC | routed sequencer | met |
+| flow_antenna | 0 | 0 | check_antennas | routed sequencer | met |
+| setup_slow / hold_slow | at least 0 ns | 2.294 / 0.302 ns | slow Liberty, flow SPEF, 5% derate | routed sequencer | met |
+| setup_fast / hold_fast | at least 0 ns | 3.281 / 0.097 ns | fast Liberty, flow SPEF, 5% derate | routed sequencer | met |
+
+Rows of our own guard the design's own mechanisms:
+
+| Row | Limit | Value (worst corner) | Conditions | Source | State |
+|---|---|---|---|---|---|
+| openloop_out_centred | at most 100 mV | 0.14 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | pending, as the open-loop rows (the ss_cold DC sweep loses its first point) |
+| tail_balance | within 150 mV | -3.6 mV (ss_cold) | common mode where IN = IP, less VDDA/2 | transistors | met |
+| tscan_deselected_tail | at most 2 uA | 0.0008 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
+| tscan_selected_tail_low / _high | 32 to 48 uA | 39.6 to 40.4 uA | selected pair's tail at the same steps | transistors and RTL | met |
+| tscan_wrong_steps | 0 | 0 | reads where a wrong tap, bus or mode line is driven or the bus input is over 50 mV from its tap | transistors and RTL | met |
+| reset_inp_peak | at most 100 uA | 79.9 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
+| reset_inp_charge | at most 3 pC | 1.38 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
+| model_gm_flat_low / _high | 0.9 to 1.25 | 0.974 to 1.201 (ss_cold) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
+| gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
+
+Further figures from the same run, printed by the benches and judged by no
+row:
+
+| Figure | Value | Conditions | Source |
+|---|---|---|---|
+| Open-loop UGF at mid-rail | 5.34 to 5.87 MHz | open-loop bench | transistors |
+| Slew current, rising and falling | 54 to 68 uA and 34 to 38 uA | follower step, 2 V | transistors, through the model bench |
+| Square-law fit of the pairs | measured gm falls to 0.90 of the square law's inside the crossover | gm bench | transistors |
+
+The model's long records come from `python3 model/long_runs.py --from` the
+same CI run's folder, which reads the model bench's tables at each corner
+(`make model-long` runs fresh model benches instead). `runs/model/summary.txt`
+holds them, and these are their worst corners, all from the model:
+
+| Figure | Value (worst corner) | Conditions |
+|---|---|---|
+| Follower THD, 1 kHz, 2.6 Vpp | -89.7 dB (ff_hot) | last 100 of 101 periods |
+| Follower THD, 10 kHz, 2.6 Vpp | -72.5 dB (ff_hot) | as above |
+| Follower THD, 20 kHz, 2.6 Vpp | -66.4 dB (ff_hot) | as above |
+| Follower THD, 1 kHz, full scale (0.1 V to VDDA-0.1 V) | -89.3 dB (ff_hot) | as above |
+| Dynamic range in 20 Hz to 20 kHz | 88.7 dB (ff_hot) | full-scale 1 kHz sine, 1 s record, noise seed 1 |
+
+## Gate voltages above the rating
+
+The kit rates the hv gates at 3.3 V, and VDDA reaches 3.6 V. Operation above
+VDDA = 3.3 V therefore exceeds the kit's gate rating by up to 0.3 V. Every
+device that can see the full supply has the kit's rated length of 0.6 um (N)
+or 0.5 um (P) or longer. The gates bench reaches four operating states by a
+transient from the normal-mode operating point: normal mode with the input at
+VSSA and at VDDA, and test mode at the low tap reading the input (P only) and
+at the high tap reading OUT (N only). It takes the largest of the
+gate-to-source, gate-to-drain and gate-to-bulk voltages of every hv device
+after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the CI run on commit e7aa55f:
+
+| Block | Type | Devices over 3.3 V | Devices | Largest gate voltage |
+|---|---|---|---|---|
+| test_mux | NMOS | 101 | 132 | 3.600 V |
+| test_mux | PMOS | 88 | 108 | 3.603 V |
+| input_stage (extracted) | NMOS | 10 | 57 | 3.600 V |
+| input_stage (extracted) | PMOS | 10 | 58 | 3.600 V |
+| output_stage | NMOS | 1 | 3 | 3.386 V |
+| output_stage | PMOS | 1 | 3 | 3.390 V |
+| summing_stage | NMOS and PMOS | 0 | 12 | 2.273 V |
+| bias | NMOS and PMOS | 0 | 12 | 1.941 V |
+
+In the test multiplexer these are the level shifters' output logic, the
+interlock gates, the tap, pin, feedback and bus switches and the ladder
+enables, whose gates swing from rail to rail. In the input stage they are the
+pair override switches, the tail switches, M122's copy, M126, and the input
+pair devices while the input sits at a rail. In the output stage they are the
+two output devices with OUT at a rail.
+
+Inner nodes of an off series stack float and can sit above VDDA or below VSSA
+after the control lines switch. The pin-request and tap-request gates of the
+interlocks show this in test mode: at VDDA = 3.3 V (tt, sf, fs) four of their
+devices see up to 3.45 V (tt) and 3.47 V (fs), and at ff_hot the largest is
+3.603 V. The row gate_voltage_max bounds this at 3.65 V.
+
+## Curves
+
+`doc/plot_curves.py` made these from the records of the same CI run (its
+`make curves` reads `build/signoff/amarail/spec`), and each plot names its
+bench in its corner.
+
+Open-loop UGF against input common mode at each corner (open-loop bench,
+transistors). At ss_cold the two points whose operating point was lost are
+gaps.
+
+![UGF against common mode](ugf_vs_cm.png)
+
+Open-loop gain and phase at mid-rail, tt (open-loop bench, transistors).
+
+![Open-loop gain and phase](openloop_bode.png)
+
+Harmonics of the 10 kHz, 2.6 Vpp follower at tt, from the transistor
+transient beside the model with the same stimulus (thd and model benches).
+
+![THD spectrum](thd_spectrum.png)
+
+Offset at mid-rail and offset shift over the 50 mismatch samples at tt
+(offset bench, transistors).
+
+![Offset histogram](offset_histogram.png)
+
+Input-referred noise at each corner (.noise in the model bench, transistors).
+
+![Noise spectrum](noise_spectrum.png)
+
+The drawn input stage (`layout/input_stage.py`, 200 x 193 um) and the routed
+sequencer (`flow/run.sh`).
+
+![Input stage layout](input_stage_layout.png)
+
+![Routed sequencer](sequencer_layout.png)
+
+## Known limits
+
+- The open-loop rows (ugf_flat_low, ugf_flat_high, dc_gain) have no figure at
+  ss_cold. The open-loop bench computes a fresh operating point for the AC
+  analysis at each 50 mV step of the common mode, and at ss_cold some of those
+  points are not found (five of 57 in the CI run, and the first point of the
+  DC sweep), which voids the run. Three attempts on the test multiplexer and
+  the bias are recorded in the design failures. The model's DC sweeps, which
+  start each point from the last, converge at every point at every corner,
+  and the model's effective transconductance at ss_cold spans 0.97 to 1.20 of
+  its mid-rail value.
+- The model's gm is the signal current into the gain nodes at 10 kHz, which
+  varies more over the common mode (up to 1.20 of mid-rail) than the open-loop
+  UGF does (up to 1.04 at tt). Near the UGF the P pair's mirrored half reaches
+  the gain node through the floating source with about 60 degrees of lag,
+  which flattens the UGF. The model takes one second pole from mid-rail, so it
+  does not predict the UGF against common mode, and it is not used for it.
+- Dynamic range in 20 kHz is 88.7 to 92.5 dB on the model against the
+  100 dB stretch row. The input stage's 1/f noise sets it.
+- Input noise at 10 kHz is above the 30 nV/rtHz stretch row at every corner.
+  The summing stage's mirror and folding sources dominate it. ngspice's
+  devices are silent in transient, so every noise figure here comes from
+  .noise.
+- In test mode each asserted control line's level shifter draws its input
+  pair's current. With all ten lines high, a state the sequencer never drives,
+  VDDA drew 1.56 mA at tt and 2.10 mA at ff_hot (a scratch copy of the idd
+  bench, not kept, run with the earlier output pair that drew 62 uA less).
+  The supply current limit applies to normal mode.

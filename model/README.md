@@ -60,16 +60,16 @@ gm_flat_min and gm_flat_max are the least and greatest total gm over 0.1 V to VD
 
 ## Results
 
-From `signoff sim` of both benches at each corner, input stage extracted. The model figures come from the model with these block runs.
+From the CI run on commit e7aa55f (`signoff run signoff/amarail.toml` in a clean clone), input stage extracted. The model figures come from the model with these block runs.
 
 | Corner | thd_tran_db | thd_model_db | thd_err_db | dr_db | gm_flat_min | gm_flat_max | sqrt_sum_min | tau_n, tau_p (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -72.71 | -73.03 | 0.32 | 91.68 | 0.985 | 1.181 | 0.946 | 7.8, -8.7 |
-| ss_cold | -73.57 | -74.17 | 0.60 | 92.50 | 0.974 | 1.201 | 0.933 | 6.7, -7.5 |
-| ff_hot | -73.09 | -72.74 | 0.36 | 87.77 | 0.991 | 1.173 | 0.940 | 9.1, -10.1 |
-| sf | -72.43 | -72.84 | 0.41 | 91.49 | 0.979 | 1.194 | 0.945 | 7.8, -8.7 |
-| fs | -73.00 | -73.19 | 0.19 | 91.85 | 0.991 | 1.166 | 0.946 | 7.7, -8.7 |
+| tt | -72.51 | -72.84 | 0.34 | 91.59 | 0.985 | 1.181 | 0.946 | 7.8, -8.6 |
+| ss_cold | -73.57 | -74.13 | 0.56 | 92.50 | 0.974 | 1.201 | 0.933 | 6.7, -7.5 |
+| ff_hot | -72.69 | -72.47 | 0.22 | 88.69 | 0.991 | 1.173 | 0.940 | 9.1, -10.1 |
+| sf | -72.31 | -72.72 | 0.41 | 91.46 | 0.979 | 1.194 | 0.945 | 7.8, -8.7 |
+| fs | -72.72 | -72.95 | 0.23 | 91.72 | 0.991 | 1.166 | 0.946 | 7.7, -8.6 |
 
-The dynamic range misses the 100 dB stretch row at every corner. In the 1 s records of `runs/model/summary.txt` the noise alone sits 97.4 to 98.0 dB below full scale, with the 1/f noise of the input stage (147 nV/rtHz at 1 kHz at tt) as the larger part, and the distortion of the full-scale sine adds -88 to -94 dBFS. The model's UGF is 6 to 8% below the transistors' (4.58 against 4.89 MHz at tt), because f2 is fitted to the excess phase at the UGF and the real loop has more than two poles. This does not touch the THD, which depends on the loop gain at 10 kHz that Cm reproduces.
+The dynamic range misses the 100 dB stretch row at every corner. In the 1 s records of `runs/model/summary.txt` the noise alone sits 97.4 to 98.0 dB below full scale, with the 1/f noise of the input stage (147 nV/rtHz at 1 kHz at tt) as the larger part, and the distortion of the full-scale sine adds -88 to -94 dBFS. The model's UGF is 5 to 7% below the transistors' (5.22 against 5.53 MHz at tt in the same run), because f2 is fitted to the excess phase at the UGF and the real loop has more than two poles. This does not touch the THD, which depends on the loop gain at 10 kHz that Cm reproduces.
 
-The open-loop bench's UGF changes far less over the common mode than gm does. At tt it is 5.03 MHz at 0.1 V and 4.88 MHz at mid-supply, a ratio of 1.03 where gm_flat_max is 1.18, and at the ends of the range at every corner the UGF is 0.98 to 1.07 of its value at mid-supply. The gm table is the one to trust below a few MHz. The open-loop gain times frequency at 100 kHz follows the table's gm ratios within 0.6% at every corner, and with GP and GN held at AC the current into the two gain nodes at 10 kHz is 93.0, 78.8 and 81.2 uS at 0.1 V, 1.65 V and 3.2 V (tt), within 1% of the table. The difference lies near the UGF. Half of the P pair's signal reaches GP through the bottom cascode, the floating source and the top mirror, and at 5 MHz that half arrives 59 degrees late and 10% short. The P pair then delivers 0.87 of its gm to the gain nodes at 5 MHz, against 0.96 for the N pair, which pulls the UGF to 0.86 to 0.90 of gm over Cm at 0.1 V and 0.96 to 0.98 at the top. At mid-supply the bench drives INP alone, so the common mode moves with half the input and the fold term lifts the UGF slightly above gm over Cm. A gm table shaped like the UGF ratio would put the model's THD 1.8 dB from the transistors' at tt instead of 0.3 dB.
+The open-loop bench's UGF changes far less over the common mode than gm does. With the earlier output pair of half the width (open-loop bench and scratch decks at each corner, not kept), at tt it was 5.03 MHz at 0.1 V and 4.88 MHz at mid-supply, a ratio of 1.03 where gm_flat_max is 1.18, and at the ends of the range at every corner the UGF was 0.98 to 1.07 of its value at mid-supply. The gm table is the one to trust below a few MHz. The open-loop gain times frequency at 100 kHz follows the table's gm ratios within 0.6% at every corner, and with GP and GN held at AC the current into the two gain nodes at 10 kHz is 93.0, 78.8 and 81.2 uS at 0.1 V, 1.65 V and 3.2 V (tt), within 1% of the table. The difference lies near the UGF. Half of the P pair's signal reaches GP through the bottom cascode, the floating source and the top mirror, and at 5 MHz that half arrives 59 degrees late and 10% short. The P pair then delivers 0.87 of its gm to the gain nodes at 5 MHz, against 0.96 for the N pair, which pulls the UGF to 0.86 to 0.90 of gm over Cm at 0.1 V and 0.96 to 0.98 at the top. At mid-supply the bench drives INP alone, so the common mode moves with half the input and the fold term lifts the UGF slightly above gm over Cm. A gm table shaped like the UGF ratio would put the model's THD 1.8 dB from the transistors' at tt instead of 0.3 dB.

@@ -162,12 +162,16 @@ own measurement code, the model, the flow reader and the sequencer bench's
 script), the GDS build and the rule check, the stock flow on the sequencer, the
 d_cosim image of the sequencer, `signoff run` on `signoff/amarail.toml` and on
 `signoff/input_stage.toml`, and a print of `signoff/pending`. On a clean clone
-of commit e7aa55f with an empty HOME on 8 cores it took 1019 s.
+of commit db5576d with an empty HOME on 8 cores it took 1278 s.
 `signoff run signoff/amarail.toml` ended in SIGNOFF OPEN with every failing
 item on the pending list, and `signoff run signoff/input_stage.toml` in
-SIGNOFF PASS. The slowest bench was the open-loop sweep at ss_cold (653 s),
-then the test scan with the sequencer in d_cosim (270 to 368 s a corner) and
-the model bench (95 to 121 s a corner).
+SIGNOFF PASS. The slowest bench was the open-loop sweep at ss_cold (1118 s),
+most of it spent in the operating-point fallbacks at the points it loses. The
+other corners of it took 357 to 381 s, the test scan with the sequencer in
+d_cosim 272 to 332 s a corner and the model bench 73 to 100 s. The figures in
+this README and the datasheet come from the clean-clone run on commit e7aa55f,
+which has the same circuits and benches and gave the same figures; that run
+shared the machine with `make crossings` and took 1676 s.
 
 ## Known limits
 

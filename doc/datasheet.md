@@ -219,7 +219,7 @@ devices see up to 3.45 V (tt) and 3.47 V (fs), and at ff_hot the largest is
 bench in its corner.
 
 Open-loop UGF against input common mode at each corner (open-loop bench,
-transistors). At ss_cold the two points whose operating point was lost are
+transistors). At ss_cold the five points whose operating point was lost are
 gaps.
 
 ![UGF against common mode](ugf_vs_cm.png)

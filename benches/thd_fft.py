@@ -70,8 +70,13 @@ def last_periods(time, f0, periods):
     return slice(len(time) - 1 - count, len(time) - 1)
 
 
+def amplitudes(signal):
+    """Peak amplitude of each bin of a record of whole periods."""
+    return 2 * np.abs(np.fft.rfft(signal - signal.mean())) / len(signal)
+
+
 def thd_db(signal, periods):
-    amplitude = 2 * np.abs(np.fft.rfft(signal - signal.mean())) / len(signal)
+    amplitude = amplitudes(signal)
     fundamental = amplitude[periods]
     # wrdata prints about 1e-8 V resolution, so anything below 1 uV is print noise
     if fundamental < 1e-6:

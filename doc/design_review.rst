@@ -185,8 +185,10 @@ specification and the kit's model cards unless a run is named.
    * - CR-8
      - major
      - The planned model fault, M126's gate on VSSA in the P-tail limiter,
-       is invisible in normal mode. I(M123) stays below Ib6 there (34 uA at
-       tt), so the gm moves by about 4% at one point and no row fails.
+       is invisible in normal mode. I(M123) stays below Ib6 there (at most
+       35.6 uA against 40 uA over a DC sweep of the common mode at tt, on the
+       schematic, scratch run), so the limiter never acts in normal mode and
+       no figure of the model moves.
      - The model's fault is a normal-mode steering slip instead, the
        square-root reference sink in the bias block at half its size.
      - fault steering_slip on the model's gm flatness row

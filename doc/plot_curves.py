@@ -153,7 +153,10 @@ def offset_histogram(plt, runs, out):
 
 def harmonic_levels(signal, periods, count=10):
     """Level of harmonics 1..count in dB below the fundamental, from whole periods."""
-    amplitude = 2 * np.abs(np.fft.rfft(signal - signal.mean())) / len(signal)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import thd_fft
+
+    amplitude = thd_fft.amplitudes(signal)
     fundamental = amplitude[periods]
     if fundamental <= 0:
         raise RecordError("no fundamental in the record")
@@ -180,12 +183,7 @@ def thd_spectrum(plt, runs, out, corner="tt", frequency=10e3, periods=2):
         amp = block_runs.read_amplifier(runs / "model" / corner)
     except (block_runs.BlockRunError, amarail_model.ModelError) as error:
         raise RecordError(str(error))
-    substeps, record_step = 20, 0.5e-6
-    count = round((periods + 1) / frequency / record_step) * substeps
-    step = record_step / substeps
-    model_time = np.arange(count + 1) * step
-    model_out = amarail_model.follow(amp, step, amp.mid + 1.3 * np.sin(2 * math.pi * frequency * model_time))
-    model_time, model_out = model_time[::substeps], model_out[::substeps]
+    model_time, model_out = amarail_model.follower_record(amp, frequency, 1.3, periods + 1)
     model = harmonic_levels(model_out[thd_fft.last_periods(model_time, frequency, periods)], periods)
 
     fig, axis = figure(plt)
@@ -201,14 +199,20 @@ def thd_spectrum(plt, runs, out, corner="tt", frequency=10e3, periods=2):
 
 
 def noise_spectrum(plt, runs, out):
+    sys.path.insert(0, str(ROOT / "model"))
+    import block_runs
+
     fig, axis = figure(plt)
     drawn = 0
     for corner in CORNERS:
         path = runs / "model" / corner / "noise_table.txt"
         if not path.exists():
             continue
-        table = read_columns(path, 2)
-        axis.loglog(table[:, 0], table[:, 1], label=corner)
+        try:
+            frequency, density = block_runs.read_columns(path, ["frequency_Hz", "density_nV"])
+        except block_runs.BlockRunError as error:
+            raise RecordError(str(error))
+        axis.loglog(frequency, density, label=corner)
         drawn += 1
     if not drawn:
         raise RecordError("no model/*/noise_table.txt")

@@ -231,13 +231,18 @@ def noise_record(frequency, density, count, step, seed):
 
 # Figures
 
-def follower_thd(amp, frequency=10e3, amplitude=1.3, periods=3, record_step=0.5e-6, substeps=20):
-    """THD of the follower as the thd bench takes it: the last periods - 1 of the record."""
+def follower_record(amp, frequency, amplitude, periods, record_step=0.5e-6, substeps=20):
+    """Follower output for a sine at mid-supply, sampled as the thd bench's record."""
     count = round(periods / frequency / record_step) * substeps
     step = record_step / substeps
     time = np.arange(count + 1) * step
     out = follow(amp, step, amp.mid + amplitude * np.sin(2 * math.pi * frequency * time))
-    time, out = time[::substeps], out[::substeps]
+    return time[::substeps], out[::substeps]
+
+
+def follower_thd(amp, frequency=10e3, amplitude=1.3, periods=3, record_step=0.5e-6, substeps=20):
+    """THD of the follower as the thd bench takes it: the last periods - 1 of the record."""
+    time, out = follower_record(amp, frequency, amplitude, periods, record_step, substeps)
     window = thd_fft.last_periods(time, frequency, periods - 1)
     return thd_fft.thd_db(out[window], periods - 1)
 

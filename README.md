@@ -194,12 +194,13 @@ shared the machine with `make crossings` and took 1676 s.
   a rejected analog step (the design failures give both).
 - The model's gm, the signal current into the gain nodes, spans 0.97 to 1.20
   of its mid-rail value over the common mode, while the open-loop UGF spans
-  0.94 to 1.04 at the corners where the sweep converges. Near the UGF the P
+  0.92 to 1.04 at the corners where the sweep converges (both from the CI run
+  on commit e7aa55f). Near the UGF the P
   pair's mirrored half arrives late through the floating source, which
   flattens the UGF (`model/README.md`). The model takes one second pole from
   mid-rail and is not used for the UGF against common mode.
 - Dynamic range in 20 kHz is 88.7 to 92.5 dB on the model against the 100 dB
-  stretch row, set by the input stage's 1/f noise.
+  stretch row (CI run on commit e7aa55f), set by the input stage's 1/f noise.
 - In test mode each asserted control line's level shifter draws its input
   pair's current, about 0.1 to 0.2 mA. With all ten lines high, a state the
   sequencer never drives, VDDA drew 1.56 mA at tt and 2.10 mA at ff_hot (a
@@ -207,5 +208,5 @@ shared the machine with `make crossings` and took 1676 s.
   with the earlier output pair that drew 316.6 uA in all in normal mode). The
   specification limits the supply current in normal mode only.
 - Input noise at 10 kHz is 56 to 77 nV/rtHz over the corners against the
-  30 nV/rtHz stretch row. The summing stage's mirror and folding sources
+  30 nV/rtHz stretch row (CI run on commit e7aa55f). The summing stage's mirror and folding sources
   dominate it.

@@ -243,7 +243,7 @@ in both runs).
 The first gate-voltage bench solved each operating state as a DC operating
 point, and at ss_cold the state "high tap, bus on OUT, N only" found none
 (gmin, source stepping and the transient operating point all failed; the CI
-run of the tree with the sequencer, gates at ss_cold). Bisection of the
+run on commit 28dd7c3, gates at ss_cold). Bisection of the
 control lines on a copy of that deck showed two causes. With only LADDER_EN
 and PIN_OFF high, as during the sequencer's two-cycle entry, the pin, tap and
 feedback gates are all open, so INP_INT and INN_INT have no DC path, and no
@@ -256,7 +256,7 @@ reads the device voltages after 15 us (gates, ss_cold and ff_hot).
 ## Gate voltage above VDDA in an off series stack
 
 The transient gate-voltage bench found 3.29 V across a gate at ss_cold, where
-VDDA is 3.0 V (gates, ss_cold). The pin-request NOR in the test multiplexer
+VDDA is 3.0 V (CI run on commit 16c2723, gates at ss_cold). The pin-request NOR in the test multiplexer
 has five PMOS in series. When the tap and feedback lines rise, its inner
 nodes float and are coupled above VDDA by the gate edges, until the
 drain-to-well junction holds them about 0.29 V up. At -40 C the leakage that

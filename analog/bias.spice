@@ -15,12 +15,13 @@ xcw2 VBP VSSA cparasitic c=50f
 
 * NMOS cascode reference
 * Narrow diodes leave about 0.3 V across the folding sources below the cascodes.
-xmpc VBNC VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
-xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=2u l=3u
+* Half a unit is enough, because only gates hang on these lines.
+xmpc VBNC VBP VDDA VDDA sg13_hv_pmos w=20u l=5u ng=2
+xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=1u l=3u
 
 * PMOS cascode reference
-xmnpc VBPC VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
-xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=2u l=1.5u
+xmnpc VBPC VBN VSSA VSSA sg13_hv_nmos w=20u l=20u ng=2
+xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=1.5u
 
 * Square-root loop reference
 xmsq IREF_SQ VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
@@ -31,8 +32,8 @@ xmabp IABP VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4
 
 * Switch reference at VDDA/2
 * Two equal PMOS diodes, each in its own well at its source, split VDDA
-* exactly in half. About 10 uA, because at 1 uA a gmin of 1e-6 pulled VSW
-* down to 0.3 V and the operating point search stalled there.
+* exactly in half. They draw about 3 uA, because at 1 uA a gmin of 1e-6
+* pulled VSW down to 0.3 V and the operating point search stalled there.
 xmsw1 VSW VSW VDDA VDDA sg13_hv_pmos w=5u l=20u
 xmsw2 VSSA VSSA VSW VSW sg13_hv_pmos w=5u l=20u
 xcw3 VSW VSSA cparasitic c=20f

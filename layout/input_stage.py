@@ -12,23 +12,28 @@ DEVICES = {
     "xmib7s": ("n", 20, 0.6, 2),
     "xmib2": ("p", 160, 5, 16),
     "xmib2s": ("p", 40, 0.5, 4),
+    "xmib2k": ("p", 10, 5, 1),      # one Ib2 finger
     "xmsw": ("n", 84, 8, 12),
     "xmib1": ("p", 160, 5, 16),
-    "xm122": ("n", 2, 8, 1),
-    "xm122c": ("n", 2, 8, 1),
-    "xmcp1": ("p", 20, 4, 2),
-    "xmcp2": ("p", 20, 4, 2),
+    "xmka": ("p", 10, 5, 1),        # one Ib1 finger
+    "xm122": ("n", 2, 8, 4),
+    "xm122c": ("n", 0.5, 8, 1),     # one M122 finger
+    "xmcp1": ("p", 5, 4, 1),
+    "xmcp2": ("p", 5, 4, 1),
+    "xmkac": ("p", 2.5, 5, 1),      # a quarter of xmka
     "xm124": ("p", 16, 4, 2),
     "xm121": ("p", 16, 4, 2),
-    "xm125": ("p", 16, 4, 2),
+    "xm125": ("p", 4, 4, 1),
     "xm123": ("p", 16, 4, 2),
     "xmib6": ("n", 160, 20, 16),
-    "xm126": ("p", 20, 1, 2),
+    "xmib6k": ("n", 10, 20, 1),     # one Ib6 finger
+    "xm126": ("n", 80, 2, 8),
     "xmvs1": ("p", 2, 0.5, 1),
     "xmvs2": ("p", 2, 0.5, 1),
     "xmvn1": ("n", 2, 0.6, 1),
     "xmvn2": ("n", 2, 0.6, 1),
     "xmxp": ("n", 10, 0.6, 1),
+    "xmxc": ("p", 2, 0.5, 1),
 }
 
 PORTS = ("VDDA VSSA INP_INT INN_INT DNP DNM DPP DPM VBN VBNC VBP VBPC VSW IREF_SQ "
@@ -47,16 +52,25 @@ def dummy(device, net):
 
 IB7 = ("xmib7", 2, "ntail_sw", "VBN", "VSSA")
 IB6 = ("xmib6", 2, "limit", "VBN", "VSSA")
+IB6_EXTRA = ("xmib6k", 1, "limit", "VBN", "VSSA")
+IB6_DUMMY = dummy("xmib6", "VSSA")
 IB2 = ("xmib2", 4, "ptail_sw", "VBP", "VDDA")
+IB2_EXTRA = ("xmib2k", 1, "ptail_sw", "VBP", "VDDA")
 IB1 = ("xmib1", 4, "mirror_in", "VBP", "VDDA")
+KEEP_ALIVE = ("xmka", 1, "mirror_in", "VBP", "VDDA")
 SWITCH = ("xmsw", 6, "mirror_in", "vsw_int", "ntail")
+M122 = ("xm122", 2, "mirror_in", "mirror_in", "VSSA")
 
 ROWS = [
     # N tail sources
-    [("VSSA", [TIE, IB7, IB6, IB6, IB7, TIE])],
-    [("VSSA", [TIE, IB6, IB7, IB7, IB6, TIE])],
-    [("VSSA", [TIE, IB7, IB6, IB6, IB7, TIE])],
-    [("VSSA", [TIE, IB6, IB7, IB7, IB6, TIE])],
+    # The extra Ib6 finger sits in the middle column of the second row, half
+    # a row off the array's centre because a single finger cannot straddle
+    # two rows. Dummies fill that column in the other rows so that every row
+    # has the same width and pattern.
+    [("VSSA", [TIE, IB7, IB6, IB6_DUMMY, IB6, IB7, TIE])],
+    [("VSSA", [TIE, IB6, IB7, IB6_EXTRA, IB7, IB6, TIE])],
+    [("VSSA", [TIE, IB7, IB6, IB6_DUMMY, IB6, IB7, TIE])],
+    [("VSSA", [TIE, IB6, IB7, IB6_DUMMY, IB7, IB6, TIE])],
     # N pair between the switch halves
     [("VSSA", [TIE, SWITCH, dummy("xmn1", "VSSA"),
                ("xmn1", 1, "DNP", "INP_INT", "ntail"),
@@ -64,13 +78,17 @@ ROWS = [
                ("xmn2", 1, "DNM", "INN_INT", "ntail"),
                ("xmn1", 1, "DNP", "INP_INT", "ntail"),
                dummy("xmn1", "VSSA"), SWITCH, TIE])],
-    # N switches and mirror, P pair
+    # N switches, mirror and limiter cascode, P pair
+    # M126 has a tie on either side. With the group's end tie alone, the far
+    # top corner of its 20 um wide array lay just beyond the LU.b distance.
     [("VSSA", [TIE, ("xmib7s", 2, "ntail", "PONLY_B", "ntail_sw"),
                ("xmxp", 1, "mirror_in", "PONLY", "VSSA"),
                ("xmvn1", 1, "vsw_int", "NONLY", "VSSA"),
                ("xmvn2", 1, "vsw_int", "PONLY", "VSSA"),
-               ("xm122", 1, "mirror_in", "mirror_in", "VSSA"),
-               ("xm122c", 1, "copy_n", "mirror_in", "VSSA"), TIE]),
+               dummy("xm122", "VSSA"), M122,
+               ("xm122c", 1, "copy_n", "mirror_in", "VSSA"),
+               M122, dummy("xm122", "VSSA"), TIE,
+               ("xm126", 8, "ptail", "VBNC", "limit"), TIE]),
      ("ptail", [TIE, dummy("xmp1", "ptail"),
                 ("xmp1", 1, "DPP", "INP_INT", "ptail"),
                 ("xmp2", 1, "DPM", "INN_INT", "ptail"),
@@ -78,18 +96,21 @@ ROWS = [
                 ("xmp1", 1, "DPP", "INP_INT", "ptail"),
                 dummy("xmp1", "ptail"), TIE])],
     # P tail sources, P switches and copies
-    [("VDDA", [TIE, IB2, IB1, TIE, IB1, IB2, TIE]),
+    # The keep-alive finger and the extra Ib2 finger take the centre of the
+    # two rows, one each, so each is half a row off the array's centre.
+    [("VDDA", [TIE, IB2, IB1, KEEP_ALIVE, IB1, IB2, TIE]),
      ("VDDA", [TIE, ("xmib2s", 4, "ptail", "NONLY", "ptail_sw"),
-               ("xm126", 2, "limit", "limit", "ptail"),
-               ("xmcp1", 2, "copy_n", "copy_n", "VDDA"),
-               ("xmcp2", 2, "sqrt_h", "copy_n", "VDDA"),
                ("xmvs1", 1, "vsw_mid", "NONLY", "VSW"),
-               ("xmvs2", 1, "vsw_int", "PONLY", "vsw_mid"), TIE])],
+               ("xmvs2", 1, "vsw_int", "PONLY", "vsw_mid"),
+               ("xmxc", 1, "copy_n", "PONLY_B", "VDDA"),
+               ("xmkac", 1, "copy_n", "VBP", "VDDA"),
+               ("xmcp1", 1, "copy_n", "copy_n", "VDDA"),
+               ("xmcp2", 1, "sqrt_h", "copy_n", "VDDA"), TIE])],
     # P tail sources, square-root loop
-    [("VDDA", [TIE, IB1, IB2, TIE, IB2, IB1, TIE]),
+    [("VDDA", [TIE, IB1, IB2, IB2_EXTRA, IB2, IB1, TIE]),
      ("VDDA", [TIE, ("xm124", 2, "ref_a", "ref_a", "VDDA")]),
      ("ref_a", [TIE, ("xm121", 2, "IREF_SQ", "IREF_SQ", "ref_a")]),
-     ("sqrt_h", [TIE, ("xm125", 2, "VSSA", "IREF_SQ", "sqrt_h")]),
+     ("sqrt_h", [TIE, ("xm125", 1, "VSSA", "IREF_SQ", "sqrt_h")]),
      ("VDDA", [TIE, ("xm123", 2, "limit", "sqrt_h", "VDDA")])],
 ]
 

@@ -6,64 +6,113 @@ vdda vdda 0 {vdd}
 
 * The 1 GH inductor closes the loop at DC only. The shift source keeps INN at
 * the input's common mode while OUT stays at mid-supply, and follows VIN, so
-* a DC sweep of VIN holds OUT centred at every point.
+* OUT is centred at every point of the sweep.
 vin src 0 dc {vdd/2} ac 1
 rin src inp 1k
 eshift out shifted mid src 1
 lfb shifted inn 1G
 cfb inn 0 1
 
+* INN at mid-rail for the seed transient
+.ic v(inn)={vdd/2}
+
 .control
 set num_threads=1
 let half = supply/2
-let last = supply - 0.1 + 1e-6
-set last = "$&last"
+let count = floor((supply - 0.2)/0.05 + 0.5) + 1
+let middle = floor((half - 0.1)/0.05 + 0.5)
 
-* OUT against mid-supply over the sweep
-save v(out)
-dc vin 0.1 $last 0.05
-let dev = abs(v(out) - half)
-meas dc outdev max dev
-let out_dev_mv = outdev*1000
-set out_dev_mv = "$&out_dev_mv"
+* We seed every point's operating point with its neighbour's solution. From
+* zero it takes gmin stepping at every point, and at ss_cold some points fail
+* every fallback. A .nodeset is released after the first converged Newton
+* pass, so each solution is still the circuit's own.
+
+* point deck, run.sp without this control block
+shell cp run.sp point.sp
+shell sed -i '"/^\.control/,/^\.endc/c .include nodeset.sp"' point.sp
+
+* Seed for mid-rail. The .ic holds INN in the transient's operating point, so
+* OUT sits at mid-supply through the shift source, whereas a plain power-up
+* leaves OUT at a rail. That operating point takes gmin stepping (the one
+* instance in the log), but it only seeds the first point. Longer steps end
+* in NaN against the 1 GH inductor, so the transient is only long enough to
+* write that state out.
+tran 0.1p 10p
+wrnodev solution.ic
+remcirc
 destroy all
 
-* mid-rail reference
-ac dec 20 0.1 100meg
-let gain = vdb(out)[0]
-meas ac ugf when vdb(out)=0
-set gain = "$&gain"
-set ugfmid = "$&ugf"
-* gain and phase at mid-rail, and UGF against common mode, for the datasheet
-wrdata openloop_ac.txt vdb(out) vp(out)
-echo "# vcm ugf" > ugf_cm.txt
+* walk order, mid-rail down to 0.1 V, then up from mid-rail
+let index = middle
+set order = ( )
+while index ge 0
+  set order = ( $order "$&index" )
+  let index = index - 1
+end
+let index = middle + 1
+while index lt count
+  set order = ( $order "$&index" )
+  let index = index + 1
+end
 
-* UGF in 50 mV steps, each AC from its own operating point
-set vcm = 0.1
-set rmin = 1e9
-set rmax = 0
-while $vcm le $last
+echo "# vcm ugf" > ugf_cm.txt
+set devmax = 0
+set ugfmin = 1e12
+set ugfmax = 0
+foreach step $order
+  let value = 0.1 + 0.05*$step
+  set vcm = "$&value"
+  * upper half from the mid-rail solution
+  if $step eq $&middle + 1
+    shell cp midrail.ic solution.ic
+  end
+
+  * SHIFTED is INN at DC, and in the seed transient it is lost to roundoff
+  shell sed -n -e '"/v(shifted)/d"' -e '"s/^\.ic /.nodeset /w nodeset.sp"' solution.ic
+  source point.sp
   alter vin dc = $vcm
+
+  * OUT against mid-supply
+  op
+  let dev = abs(v(out) - half)
+  if dev gt $devmax
+    set devmax = "$&dev"
+  end
+  wrnodev solution.ic
+
+  * UGF, and at mid-rail the gain and the curves for the datasheet
   ac dec 20 0.1 100meg
   meas ac ugf when vdb(out)=0
   echo "$vcm $&ugf" >> ugf_cm.txt
-  let ratio = ugf/$ugfmid
-  if ratio lt $rmin
-    set rmin = "$&ratio"
+  if ugf lt $ugfmin
+    set ugfmin = "$&ugf"
   end
-  if ratio gt $rmax
-    set rmax = "$&ratio"
+  if ugf gt $ugfmax
+    set ugfmax = "$&ugf"
   end
+  if $step eq $&middle
+    let gain = vdb(out)[0]
+    set gain = "$&gain"
+    set ugfmid = "$&ugf"
+    wrdata openloop_ac.txt vdb(out) vp(out)
+    shell cp solution.ic midrail.ic
+  end
+
+  remcirc
   destroy all
-  let next = $vcm + 0.05
-  set vcm = "$&next"
 end
 
+* rows back in common-mode order
+shell LC_ALL=C sort -g -o ugf_cm.txt ugf_cm.txt
+
+let ratio_min = $ugfmin/$ugfmid
+let ratio_max = $ugfmax/$ugfmid
 let ugf_mid_mhz = $ugfmid/1e6
+let out_dev_mv = $devmax*1000
 echo "gain_db = $gain"
-echo "ugf_ratio_min = $rmin"
-echo "ugf_ratio_max = $rmax"
+echo "ugf_ratio_min = $&ratio_min"
+echo "ugf_ratio_max = $&ratio_max"
 echo "ugf_mid_mhz = $&ugf_mid_mhz"
-echo "out_dev_mv = $out_dev_mv"
+echo "out_dev_mv = $&out_dev_mv"
 .endc
 .end

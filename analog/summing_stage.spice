@@ -13,7 +13,9 @@ xm3 MT VBPC DNM VDDA sg13_hv_pmos w=80u l=2u ng=8
 xm4 GP VBPC DNP VDDA sg13_hv_pmos w=80u l=2u ng=8
 
 * floating current source, mirror branch
-* copy of the class-AB pair below
+* Same devices as the class-AB pair below, so both branches see the same
+* stack. xm6 carries the branch current here and xm5 is nearly off (34 uA and
+* 0.6 uA at tt), because VABP is set by the output branch's stack.
 xm5 MB VABP MT VDDA sg13_hv_pmos w=60u l=1u ng=6
 xm6 MT VABN MB VSSA sg13_hv_nmos w=30u l=1u ng=6
 

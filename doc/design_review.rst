@@ -5,7 +5,9 @@ The plan was reviewed against the specification before any circuit was drawn,
 by working concrete cases through it by hand. A second reading of the plan
 added two cases on the pair override and the test scan, and a reading of the
 first cut (netlists, benches, records at five corners and a CI log) added the
-CR cases. The table keeps every finding with its failing case, severity, fix,
+CR cases, and a reading of the amplifier with its model, logic and drawn input
+stage added the RR cases, of which RR-1 to RR-3, RR-6 and RR-9 are entered
+here. The table keeps every finding with its failing case, severity, fix,
 and the bench or run that now covers it. Figures in the failing cases are hand estimates from the process
 specification and the kit's model cards unless a run is named.
 
@@ -211,3 +213,57 @@ specification and the kit's model cards unless a run is named.
      - The layout fault lands one finger's drain strap of the INP device on
        DNM, a one-terminal slip.
      - fault swapped_finger in the input stage configuration, caught by LVS
+   * - RR-1
+     - blocker
+     - At ss_cold the open-loop sweep lost the DC point at 0.1 V and the AC
+       points at 0.3 to 0.8 V, so four binding rows had no figure there. At
+       the P-only end the M122 diode and the limiter node were each set by
+       the difference of two nominally equal sources, and weak high levels
+       in the test multiplexer (level-shifter complements, the lines into
+       the input stage, the pin-gate drivers) decided the operating point
+       search.
+     - A keep-alive finger in M122 taken out of the quarter-scale copy, one
+       more finger in Ib2 and Ib6 with M126 an NMOS cascode, a 1/256 copy of
+       IN into the P tail for the N-only end, latch level shifters with LV
+       complement inverters, and wide drivers on the pair-select lines and
+       pin gates. The bench seeds each point from its neighbour's solution,
+       which is no substitute for the mends.
+     - openloop at every corner; the fast decks on two grids at ss_cold
+       (scratch, recorded in the design failures)
+   * - RR-2
+     - blocker
+     - The supply current was measured with the input at mid-supply only
+       (379.1 uA at tt), while the amplifier's own current peaked at 436.8 uA
+       at a 2.21 V input, over the 400 uA limit.
+     - The square-root loop's copy of IN at a quarter, every device a quarter
+       as wide, and the cascode references in the bias block at half current.
+     - idd over 0.3 V to VDDA-0.3 V, load current excluded, largest judged
+   * - RR-3
+     - major
+     - The loop was measured at 0.3 V, mid-supply and VDDA-0.3 V, and the
+       phase margin dipped to 56.7 degrees at 0.6 V at ff_hot between those
+       points.
+     - The loop bench steps the input from 0.3 V to VDDA-0.3 V in 0.1 V and
+       judges the lowest UGF and margin. The edge row at 0.1 V and VDDA-0.1 V
+       and the 4.4 MHz and 57 degree goal are not entered yet.
+     - loop, every corner (in part)
+   * - RR-6
+     - minor
+     - Three comments disagreed with the circuit: the VSW divider draws
+       3.2 uA, not about 10 uA; xsum.xm5 is off at the operating point
+       although its comment says it carries the copy current; below about
+       0.45 V M126 stopped conducting and IP stepped by about 11%.
+     - The divider's comment gives its current, and the floating source's
+       comment says that xm6 carries the mirror branch's current and xm5
+       0.6 uA (tt, scratch operating point). The limiter no longer steps,
+       because M126 is an NMOS cascode that conducts at every common mode.
+     - reading; openloop and thd
+   * - RR-9
+     - blocker
+     - The idd bench kept the stated load, so with the input at VDDA-0.3 V
+       it would have counted the current that OUT sources into the 10 kOhm
+       to mid-supply (135 uA at tt).
+     - idd_ua is the VDDA current less the current that OUT sources into the
+       load, over a slow ramp from 0.3 V to VDDA-0.3 V, with the load
+       current and the input at the peak printed beside it.
+     - idd over the common mode

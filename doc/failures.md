@@ -276,3 +276,119 @@ model's DC sweeps with OUT held and the crossings still converge. The
 open-loop rows were already pending for the same kind of loss, and they stay
 so; the attempts on this loss are recorded under "Open-loop points lost at
 ss_cold with the extracted input stage".
+
+## Open-loop operating point at ss_cold, at its cause
+
+The three attempts under "Open-loop points lost at ss_cold with the extracted
+input stage" (wider shifter complement, 10 uA VSW divider, 8:1 shifter
+mirror) worked on the level shifters' strength and on the gmin at which the
+solve stalled, and none of them reached the cause. We found it with fast
+decks: scratch copies of the open-loop bench's run.sp at ss_cold that solve
+one fresh `op` for each common mode (`reset` before each, so no point starts
+from its neighbour), on the 50 mV grid from 0.1 V to 2.9 V and on the same
+grid shifted by 25 mV, because the lost points move with any change of the
+netlist. A point counts as lost when dynamic gmin stepping fails. The landed
+circuit lost 5 of 56 points on the shifted grid, all between 0.325 V and
+0.875 V. Three structures decided it.
+
+At the P-only end two nodes were set by the difference of two nominally equal
+sources. The M122 diode carried Ib1 less the switch's share of Ib7 (0.39 uA at
+ss_cold), and the limiter node sat between Ib6 and M123, with Ib6 in triode at
+0.16 V below 0.45 V (scratch operating points, ss_cold, schematic). Which
+source won was left to PMOS against NMOS skew. Now:
+- One more Ib1 finger (xmka, 2.5 uA) keeps M122 at IN + 2.5 uA at every
+  common mode. The copy of IN subtracts a quarter of that finger (xmkac) after
+  the quarter-scale mirror, so the square-root loop still sees IN alone.
+- Ib6 and Ib2 each carry one finger more than 4 Iref (xmib6k, xmib2k), so the
+  limiter takes at least 2.5 uA from the P tail at the P-only end and neither
+  Ib6 nor M123 is pushed into triode by the other (6.5 uA through M126 at
+  0.1 V, ss_cold).
+- M126 is an NMOS cascode at VBNC instead of a PMOS diode with its well at
+  VDDA (next note).
+- At the N-only end M123 carries about 0.15 uA and the P tail would sit
+  between Ib2 and the limiter. A 1/256 copy of IN (xmcp3) into the tail gives
+  it a surplus, and the tail rises until Ib2 leaves saturation (2.79 V on a
+  3.0 V supply at ss_cold). The P pair takes part of it in weak inversion
+  where it fades: a 1/64 copy raised the open-loop UGF at 2.25 V by 9%
+  (ugf_ratio_max 1.094 against 1.046 without it, openloop, tt, schematic),
+  and the 1/256 copy gives 1.063.
+
+With these the shifted grid lost two points and the sign-off grid one, and
+each still failed with the real test multiplexer in place and converged with
+an ideal one. Two parts of it decided the rest, both by a weak high level
+under the large gmin of the first homotopy steps. The lines into the input
+stage (NONLY_HV_B, PONLY_HV_B and their partners) came from 1/0.6 um
+inverters, so the input stage looked half in test mode, and the pin-gate
+drivers (2/0.6 um) left the pins half open at low common mode. Each alone,
+made ten times wider, let 0.575 V and 0.625 V converge. The pair-select
+outputs are now ten times wider. Wider pin-gate drivers also helped at the
+high common mode, but their fast edge put 126 uA into INP after a reset at
+the high tap (tscan, ff_hot, scratch run; three times wider gave 139 uA),
+against 100 uA, so they stay as they were (81.3 uA). At the high common
+mode the level shifters' complement decided: with the complement inverters
+driven ideally the lost points converged, and so they did with LV inverters,
+which have about 0.6 V of overdrive where an hv PMOS has 0.2 V at 1.08 V and
+-40 C (the complement sees VDDD only). The shifters are latches now (below).
+With every change in place, the extracted input stage and fresh operating
+points, no point of either grid is lost at ss_cold (57 of 57 and 56 of 56
+converge in dynamic gmin stepping, with no source stepping or transient
+operating point).
+
+The open-loop bench now also seeds each point's operating point from its
+neighbour's solution as a nodeset, starting from mid-rail. That is not the
+fix, and the mends above stand without it. It keeps every point of every
+corner out of gmin and source stepping and cut the ss_cold run from 1118 s
+to about 100 s.
+
+## Level shifters held by a weak sink
+
+Each level shifter held its node low in normal mode with a strong NMOS, but
+the node's other states hung on a 0.5 uA sink at VBN, an rhigh on the idle
+mirror gate and an 8:1 mirror, and each asserted line drew its input pair's
+current (1.56 mA with all ten lines high at tt). Each shifter is now a latch:
+two strong NMOS pull-downs, one gated by the line and one by its complement,
+cross-coupled PMOS loads with NMOS keepers, and MOS capacitors on the two
+nodes. Either state is held by devices fully on and draws no current. With
+VDDD absent both pull-downs are off, and the latch powers up low by its
+capacitors on a fast VDDA ramp and by its weaker load on a slow one. A line
+left high when VDDD collapses stays latched until VDDD returns with the line
+low. The complement inverters are LV devices, for the reason given under
+"Open-loop operating point at ss_cold, at its cause".
+
+## P tail stepped to Ib2 below 0.45 V
+
+At the P-only end the P tail carried Ib2 (40.2 uA) below about 0.45 V and
+I(M123) (34.8 uA) above, an 11% step in IP (scratch operating points of the
+open-loop deck, ss_cold, schematic), although the comment said the limiter
+held IP at I(M123). M126 was a PMOS diode with its well at VDDA, and with the
+tail near 1.25 V its body effect raised its threshold past the voltage it
+had. The NMOS cascode at VBNC conducts at every common mode, so IP follows
+I(M123) from 0.1 V up (36.2 uA at ss_cold), and the UGF at the bottom of the
+range no longer rises by 4% (openloop, tt, schematic: 5.38 to 5.34 MHz from
+0.1 V to 0.6 V, where it was 5.59 to 5.35 MHz). When M123 gives more than Ib6
+(P-only mode) the limiter node rises and the cascode turns off, and VBNC sits
+too low for it to conduct back into the tail. A PMOS diode with its well at
+the tail would have had no body effect, but it conducts into the tail
+through its drain junction whenever the limiter node rises.
+
+## Supply current peaked between the bench's points
+
+The idd bench read 379.1 uA with the input at mid-supply (tt), while the
+amplifier's own current, the VDDA current less what OUT sources into the
+load, was 436.8 uA at a 2.21 V input (idd over the range, tt, on the landed
+circuit). The square-root loop copied IN twice at full scale (80 uA at the
+N-only end), and the summing stage's top sources carry the N pair's current
+as well. The copy chain now runs at a quarter of IN, every device a quarter as
+wide, so M125 keeps its current density and VSG, and the two cascode
+references in the bias block run at 5 uA instead of 10 uA, because only gates
+hang on those lines. The peak fell to 373.2 uA at a 2.17 V input (idd over
+the range, tt, scratch run of this tree).
+
+## Quarter copy of M122 7% short
+
+With xm122c drawn as a lone 0.5 um wide device beside the 2 um M122, the
+copy carried 0.667 uA where a quarter of M122's 2.885 uA is 0.721 uA
+(scratch operating point, ss_cold, schematic), a narrow-width error that
+left the square-root loop short of IN at the N-only end. M122 is now four
+0.5 um fingers and the copy one finger of the same width (0.728 uA in the same
+run), drawn between M122's fingers.

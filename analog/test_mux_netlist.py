@@ -14,7 +14,7 @@ P = dict(  # tunables
 # Level shifter, one cell for every line
 SHIFTER = dict(
     complement_p="w=4u l=0.5u",   # LV, about 0.6 V of overdrive at ss_cold
-    complement_n="w=1u l=0.5u",
+    complement_n="w=1u l=0.6u",   # hv, an LV one leaks 25 nA at ff_hot
     line_pull_down="w=8u l=0.6u",
     complement_pull_down="w=16u l=0.6u",
     load="w=0.5u l=4u",
@@ -66,11 +66,11 @@ def tg(name, a, b, gn, gp, n, p, note):
 
 def level_shifter(port, sig):
     p, size = f"ls_{sig}", SHIFTER
-    # The complement inverter sees VDDD only, so it is made of LV devices. An hv
-    # PMOS has about 0.2 V of overdrive at 1.08 V and -40 C, and its weak high
-    # level let the operating point search lose its way.
+    # The complement's PMOS sees VDDD only, so it is an LV device. An hv PMOS
+    # has about 0.2 V of overdrive at 1.08 V and -40 C, and its weak high level
+    # let the operating point search lose its way.
     for kind, rail, bulk in [("p", "VDDD", "VDDD"), ("n", "VSSA", "VSSA")]:
-        model = f"sg13_lv_{kind}mos"
+        model = "sg13_lv_pmos" if kind == "p" else "sg13_hv_nmos"
         line = f"x{p}_ip{kind} {p}_ib {port} {rail} {bulk} {model} {size['complement_' + kind]}"
         out(f"{line:<62} $ complement on VDDD")
     dev(f"{p}_nl", f"{p}_ab", port, "VSSA", "n", size["line_pull_down"], "140 uA at ss_cold, 13 times the load")

@@ -224,9 +224,9 @@ specification and the kit's model cards unless a run is named.
        search.
      - A keep-alive finger in M122 taken out of the quarter-scale copy, one
        more finger in Ib2 and Ib6 with M126 an NMOS cascode, a 1/256 copy of
-       IN into the P tail for the N-only end, latch level shifters with LV
-       complement inverters, and wide drivers on the pair-select lines and
-       pin gates. The bench seeds each point from its neighbour's solution,
+       IN into the P tail for the N-only end, latch level shifters with an LV
+       PMOS in each complement inverter, and wide drivers on the
+       pair-select lines. The bench seeds each point from its neighbour's solution,
        which is no substitute for the mends.
      - openloop at every corner; the fast decks on two grids at ss_cold
        (scratch, recorded in the design failures)

@@ -33,9 +33,11 @@ amplifier's input and output in turn to TBUS.
 
 The ten control lines between the sequencer and the analog macro (LADDER_EN,
 TAP0, TAP1, TAP2, PIN_OFF, FB_EN, BUS_OUT, BUS_IN, NONLY, PONLY) are internal.
-Each enters the macro through a level shifter that gives a low output while
-VDDD is absent or rising, so the amplifier powers up in normal mode in either
-supply order.
+Each enters the macro through a latch level shifter that draws no static
+current in either state. Its latch powers up low while VDDD is absent, and its
+complement pull-down holds it low as VDDD rises with the line low, so the
+amplifier powers up in normal mode in either supply order. A line that is high
+when VDDD collapses stays latched until VDDD returns with the line low.
 
 ## Operating conditions
 
@@ -45,12 +47,20 @@ supply order.
 | VDDD | 1.08 | 1.2 | 1.32 | V |
 | Die temperature | -40 | 27 | 105 | C |
 | IBIAS | | 5 | | uA |
+| IBIAS pin voltage | 0.82 | 0.91 | 0.99 | V |
 | Load on OUT | | 10 kOhm to mid-supply in parallel with 10 pF, plus 2 pF of test bus | | |
 | Signal source resistance | | 1 | | kOhm |
 | CLK frequency | | 50 | | MHz |
 
 The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors at wcs), ff_hot (3.6 V, 105 C, at bcs), sf and fs (3.3 V, 27 C).
+
+IBIAS sinks the bias current into an NMOS diode, so the pin sits at that
+diode's gate voltage, 0.82 V at ff_hot to 0.99 V at ss_cold (0.91 V at tt;
+operating points of the open-loop deck, schematic, scratch runs). The
+microcontroller's current source must therefore hold 5 uA with its output at
+up to 1.0 V above VSSA. The benches drive the pin from an ideal current
+source.
 
 ## Test modes
 

@@ -326,9 +326,10 @@ high common mode, but their fast edge put 126 uA into INP after a reset at
 the high tap (tscan, ff_hot, scratch run; three times wider gave 139 uA),
 against 100 uA, so they stay as they were (81.3 uA). At the high common
 mode the level shifters' complement decided: with the complement inverters
-driven ideally the lost points converged, and so they did with LV inverters,
-which have about 0.6 V of overdrive where an hv PMOS has 0.2 V at 1.08 V and
--40 C (the complement sees VDDD only). The shifters are latches now (below).
+driven ideally the lost points converged, and so they did with an LV PMOS in
+each complement inverter, which has about 0.6 V of overdrive where an hv PMOS
+has 0.2 V at 1.08 V and -40 C (the complement sees VDDD only). Its NMOS stays
+hv, because an LV one leaks 25 nA from VDDD at ff_hot with the line low. The shifters are latches now (below).
 With every change in place, the extracted input stage and fresh operating
 points, no point of either grid is lost at ss_cold (57 of 57 and 56 of 56
 converge in dynamic gmin stepping, with no source stepping or transient
@@ -352,7 +353,7 @@ nodes. Either state is held by devices fully on and draws no current. With
 VDDD absent both pull-downs are off, and the latch powers up low by its
 capacitors on a fast VDDA ramp and by its weaker load on a slow one. A line
 left high when VDDD collapses stays latched until VDDD returns with the line
-low. The complement inverters are LV devices, for the reason given under
+low. The complement's PMOS is an LV device, for the reason given under
 "Open-loop operating point at ss_cold, at its cause".
 
 ## P tail stepped to Ib2 below 0.45 V

@@ -60,13 +60,6 @@ xmcp2 sqrt_h copy_n VDDA VDDA sg13_hv_pmos w=5u l=4u
 * A quarter of the keep-alive finger, so the copy carries IN/4 alone.
 xmkac copy_n VBP VDDA VDDA sg13_hv_pmos w=2.5u l=5u
 
-* IN/256 into the P tail
-* At the N-only end M123 carries almost nothing and the P tail would be left
-* between Ib2 and the limiter. This small copy of IN gives the tail a defined
-* surplus there, which lifts it until Ib2 leaves saturation. A 1/64 copy put a
-* 9% bump in the UGF where the P pair fades, 1/256 about 2%.
-xmcp3 ptail copy_n VDDA VDDA sg13_hv_pmos w=0.5u l=25.6u
-
 * Square-root loop, M121 M124 reference
 * All four loop devices are equal, each in its own well at its source.
 xm124 ref_a ref_a VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2

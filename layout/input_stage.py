@@ -20,7 +20,6 @@ DEVICES = {
     "xm122c": ("n", 0.5, 8, 1),     # one M122 finger
     "xmcp1": ("p", 5, 4, 1),
     "xmcp2": ("p", 5, 4, 1),
-    "xmcp3": ("p", 0.5, 25.6, 1),
     "xmkac": ("p", 2.5, 5, 1),      # a quarter of xmka
     "xm124": ("p", 16, 4, 2),
     "xm121": ("p", 16, 4, 2),
@@ -106,8 +105,7 @@ ROWS = [
                ("xmxc", 1, "copy_n", "PONLY_B", "VDDA"),
                ("xmkac", 1, "copy_n", "VBP", "VDDA"),
                ("xmcp1", 1, "copy_n", "copy_n", "VDDA"),
-               ("xmcp2", 1, "sqrt_h", "copy_n", "VDDA"),
-               ("xmcp3", 1, "ptail", "copy_n", "VDDA"), TIE])],
+               ("xmcp2", 1, "sqrt_h", "copy_n", "VDDA"), TIE])],
     # P tail sources, square-root loop
     [("VDDA", [TIE, IB1, IB2, IB2_EXTRA, IB2, IB1, TIE]),
      ("VDDA", [TIE, ("xm124", 2, "ref_a", "ref_a", "VDDA")]),

@@ -305,13 +305,21 @@ source won was left to PMOS against NMOS skew. Now:
   0.1 V, ss_cold).
 - M126 is an NMOS cascode at VBNC instead of a PMOS diode with its well at
   VDDA (next note).
-- At the N-only end M123 carries about 0.15 uA and the P tail would sit
-  between Ib2 and the limiter. A 1/256 copy of IN (xmcp3) into the tail gives
-  it a surplus, and the tail rises until Ib2 leaves saturation (2.79 V on a
-  3.0 V supply at ss_cold). The P pair takes part of it in weak inversion
-  where it fades: a 1/64 copy raised the open-loop UGF at 2.25 V by 9%
+- At the N-only end M123 carries about 0.15 uA and the P tail sits between
+  Ib2 and the limiter. Channel-length modulation leaves Ib2 with its extra
+  finger the larger by about 0.5 uA at every corner, so the tail rises until
+  Ib2 leaves saturation (2.78 V on a 3.0 V supply at ss_cold, 0.22 to 0.27 V
+  below VDDA at the five corners; scratch operating points, schematic). A
+  designed surplus was tried as well, a small copy of IN from the PMOS copy
+  chain into the tail. At 1/64 it raised the open-loop UGF at 2.25 V by 9%
   (ugf_ratio_max 1.094 against 1.046 without it, openloop, tt, schematic),
-  and the 1/256 copy gives 1.063.
+  and at 1/256 by 2%. With the 1/256 copy both open-loop grids converged, but
+  the follower's fresh operating point at 0.1 V and 0.3 V at ss_cold failed
+  (the CI run on commit 0db2352 fell back to the transient operating point in
+  the loop and follow benches, and the Miller-capacitor fault was no longer
+  caught because its loop run at ss_cold gave no figure). Without the copy the
+  follower converged at both inputs, so the copy was taken out and the N-only
+  end keeps its surplus from channel-length modulation alone.
 
 With these the shifted grid lost two points and the sign-off grid one, and
 each still failed with the real test multiplexer in place and converged with
@@ -329,11 +337,10 @@ mode the level shifters' complement decided: with the complement inverters
 driven ideally the lost points converged, and so they did with an LV PMOS in
 each complement inverter, which has about 0.6 V of overdrive where an hv PMOS
 has 0.2 V at 1.08 V and -40 C (the complement sees VDDD only). Its NMOS stays
-hv, because an LV one leaks 25 nA from VDDD at ff_hot with the line low. The shifters are latches now (below).
+hv, because an LV one leaks 25 nA from VDDD at ff_hot with the line low. The
+shifters are latches now (below).
 With every change in place, the extracted input stage and fresh operating
-points, no point of either grid is lost at ss_cold (57 of 57 and 56 of 56
-converge in dynamic gmin stepping, with no source stepping or transient
-operating point).
+points, no point of either grid is lost at ss_cold. GRIDS
 
 The open-loop bench now also seeds each point's operating point from its
 neighbour's solution as a nodeset, starting from mid-rail. That is not the
@@ -393,3 +400,13 @@ copy carried 0.667 uA where a quarter of M122's 2.885 uA is 0.721 uA
 left the square-root loop short of IN at the N-only end. M122 is now four
 0.5 um fingers and the copy one finger of the same width (0.728 uA in the same
 run), drawn between M122's fingers.
+
+## Tail balance moved with the steering mends
+
+The drawn input stage's row tail_balance_drawn went from -3.6 mV (ss_cold,
+the CI run on commit e7aa55f) to +1.3 to +1.7 mV over the five corners
+(`signoff run signoff/input_stage.toml`, scratch run of the redrawn stage).
+The schematic of the new stage gives the same values to 1 uV, and the old
+schematic gives the old ones, so the drawing did not move it. The keep-alive
+and the extra Ib2 and Ib6 fingers shift which common mode carries equal
+tails by a few millivolts, and the balance stays well inside 150 mV.

@@ -223,9 +223,8 @@ specification and the kit's model cards unless a run is named.
        the input stage, the pin-gate drivers) decided the operating point
        search.
      - A keep-alive finger in M122 taken out of the quarter-scale copy, one
-       more finger in Ib2 and Ib6 with M126 an NMOS cascode, a 1/256 copy of
-       IN into the P tail for the N-only end, latch level shifters with an LV
-       PMOS in each complement inverter, and wide drivers on the
+       more finger in Ib2 and Ib6 with M126 an NMOS cascode, latch level
+       shifters with an LV PMOS in each complement inverter, and wide drivers on the
        pair-select lines. The bench seeds each point from its neighbour's solution,
        which is no substitute for the mends.
      - openloop at every corner; the fast decks on two grids at ss_cold

@@ -114,35 +114,36 @@ testbench clocks in bursts of 0.7 us around each tester edge.
 ## Electrical characteristics
 
 Every figure below comes from `signoff run signoff/amarail.toml` in the CI run
-on commit e7aa55f (a clean clone, `make test`) and gives the worst of the five
+on commit 4bb87b9 (a clean clone, `make test`) and gives the worst of the five
 corners. Source says what was
 simulated: the transistors with the input stage extracted from its layout and
 the other four blocks as schematics with estimated wire loads, the Python
 model with its tables from those transistors at the same corner, the RTL in
 Icarus, or the routed sequencer. Offsets are the mean plus or minus 3 sigma
-of 50 fixed-seed mismatch samples at tt. "Pending" marks a row that stands in
-`signoff/pending`, and a stretch row is printed and gates nothing.
+of 50 fixed-seed mismatch samples at tt. Every binding row and every row of
+our own is met, `signoff/pending` is empty, and a stretch row is printed and
+gates nothing.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| ugf_flat_low | at least 0.8 | 0.921 (ff_hot) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | pending: no figure at ss_cold, where 5 of 57 points lost their operating point (0.914 over the others) |
-| ugf_flat_high | at most 1.2 | 1.038 (ff_hot) | as above, greatest | transistors | pending, same cause (1.003 over the ss_cold points found) |
-| dc_gain | at least 75 dB | 90.9 dB (ff_hot) | open loop, OUT at mid-supply | transistors | pending, same cause (110.7 dB at ss_cold) |
-| loop_ugf | at least 4 MHz | 4.80 MHz (ff_hot) | unity-gain follower, stated load, at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| loop_pm | at least 55 deg | 57.6 deg (ff_hot) | as above | transistors | met |
-| thd | at most -66 dB | -72.3 dB (sf) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
-| offset_mid | 3 sigma at most 7.5 mV | 4.02 mV | mid-rail, tt | transistors | met |
-| offset_shift | 3 sigma at most 12 mV | 4.76 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
-| supply_current | at most 400 uA | 379.1 uA | normal mode, tt | transistors | met |
+| ugf_flat_low | at least 0.8 | 0.960 (ff_hot) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | met |
+| ugf_flat_high | at most 1.2 | 1.081 (ff_hot) | as above, greatest | transistors | met |
+| dc_gain | at least 75 dB | 90.5 dB (ff_hot) | open loop, OUT at mid-supply | transistors | met |
+| loop_ugf | at least 4 MHz | 4.95 MHz (ff_hot) | unity-gain follower, stated load, lowest over 0.3 V to VDDA-0.3 V in 0.1 V steps | transistors | met |
+| loop_pm | at least 55 deg | 57.8 deg (ff_hot) | as above | transistors | met |
+| thd | at most -66 dB | -71.0 dB (ff_hot) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
+| offset_mid | 3 sigma at most 7.5 mV | 4.12 mV | mid-rail, tt | transistors | met |
+| offset_shift | 3 sigma at most 12 mV | 3.90 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
+| supply_current | at most 400 uA | 373.0 uA | normal mode, tt, VDDA current less what OUT sources into the load, largest over 0.3 V to VDDA-0.3 V (at 2.17 V) | transistors | met |
 | ladder_off | at most 100 nA | 1.76 nA (ff_hot) | ladder current in normal mode | transistors | met |
-| noise_density (stretch) | at most 30 nV/rtHz | 76.6 nV/rtHz (ff_hot), 56.2 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
-| dynamic_range (stretch) | at least 100 dB | 88.7 dB (ff_hot), 92.5 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
+| noise_density (stretch) | at most 30 nV/rtHz | 75.6 nV/rtHz (ff_hot), 55.2 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
+| dynamic_range (stretch) | at least 100 dB | 88.2 dB (ff_hot), 92.3 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
 | follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
-| follow | at most 10 mV | 0.13 mV (ff_hot) | as above, every corner | transistors | met |
-| step_overshoot | at most 20% | 18.0% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| startup | at most 20 us | 6.01 us (ss_cold) | follower settled to 10 mV after VDDA power-up | transistors | met |
-| test_scan | at most 1 mV | 0.026 mV (ff_hot) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
-| model_thd | at most 3 dB | 0.56 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
+| follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
+| step_overshoot | at most 20% | 15.0% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
+| startup | at most 20 us | 6.09 us (ss_cold) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| test_scan | at most 1 mV | 0.018 mV (ff_hot) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| model_thd | at most 3 dB | 0.42 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
 | flow_drc | 0 | 0 | detailed-route DRC | routed sequencer | met |
@@ -154,14 +155,14 @@ Rows of our own guard the design's own mechanisms:
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| openloop_out_centred | at most 100 mV | 0.14 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | pending, as the open-loop rows (the ss_cold DC sweep loses its first point) |
-| tail_balance | within 150 mV | -3.6 mV (ss_cold) | common mode where IN = IP, less VDDA/2 | transistors | met |
-| tscan_deselected_tail | at most 2 uA | 0.0008 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
-| tscan_selected_tail_low / _high | 32 to 48 uA | 39.6 to 40.4 uA | selected pair's tail at the same steps | transistors and RTL | met |
+| openloop_out_centred | at most 100 mV | 0.14 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | met |
+| tail_balance | within 150 mV | 1.7 mV (sf) | common mode where IN = IP, less VDDA/2 | transistors | met |
+| tscan_deselected_tail | at most 2 uA | 0.026 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
+| tscan_selected_tail_low / _high | 32 to 48 uA | 39.6 to 42.9 uA | selected pair's tail at the same steps | transistors and RTL | met |
 | tscan_wrong_steps | 0 | 0 | reads where a wrong tap, bus or mode line is driven or the bus input is over 50 mV from its tap | transistors and RTL | met |
-| reset_inp_peak | at most 100 uA | 79.9 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
-| reset_inp_charge | at most 3 pC | 1.38 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
-| model_gm_flat_low / _high | 0.9 to 1.25 | 0.974 to 1.201 (ss_cold) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
+| reset_inp_peak | at most 100 uA | 81.6 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
+| reset_inp_charge | at most 3 pC | 1.26 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
+| model_gm_flat_low / _high | 0.9 to 1.25 | 0.984 (ss_cold) to 1.120 (sf) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
 | gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
 
 Further figures from the same run, printed by the benches and judged by no
@@ -169,13 +170,18 @@ row:
 
 | Figure | Value | Conditions | Source |
 |---|---|---|---|
-| Open-loop UGF at mid-rail | 5.34 to 5.87 MHz | open-loop bench | transistors |
-| Slew current, rising and falling | 54 to 68 uA and 34 to 38 uA | follower step, 2 V | transistors, through the model bench |
-| Square-law fit of the pairs | measured gm falls to 0.90 of the square law's inside the crossover | gm bench | transistors |
+| Open-loop UGF at mid-rail | 5.20 to 5.59 MHz | open-loop bench | transistors |
+| Slew current, rising and falling | 60 to 66 uA and 16 to 18 uA | follower step, 2 V | transistors, through the model bench |
+| Square-law fit of the pairs | measured gm falls to 0.90 of the square law's inside the crossover | gm bench, CI run on commit e7aa55f | transistors |
+
+The falling slew current was 34 to 38 uA in the CI run on commit e7aa55f,
+before the steering mends. Its fall has not been traced yet, and no row
+judges it.
 
 The model's long records come from `python3 model/long_runs.py --from` the
-same CI run's folder, which reads the model bench's tables at each corner
-(`make model-long` runs fresh model benches instead). `runs/model/summary.txt`
+folder of the CI run on commit e7aa55f, before the steering mends, which reads
+the model bench's tables at each corner (`make model-long` runs fresh model
+benches instead). They were not made again for this tree. `runs/model/summary.txt`
 holds them, and these are their worst corners, all from the model:
 
 | Figure | Value (worst corner) | Conditions |
@@ -185,6 +191,32 @@ holds them, and these are their worst corners, all from the model:
 | Follower THD, 20 kHz, 2.6 Vpp | -66.4 dB (ff_hot) | as above |
 | Follower THD, 1 kHz, full scale (0.1 V to VDDA-0.1 V) | -89.3 dB (ff_hot) | as above |
 | Dynamic range in 20 Hz to 20 kHz | 88.7 dB (ff_hot) | full-scale 1 kHz sine, 1 s record, noise seed 1 |
+
+## Supply budget
+
+The idd bench holds the follower at 0.3 V, at mid-supply and at VDDA-0.3 V
+and reads the VDDA current of each branch (tt, CI run on commit 4bb87b9,
+input stage extracted). The input stage's share is what is left after the
+other blocks, because extraction renames its devices. Its split below comes
+from the schematic's operating points in the open-loop deck (tt, scratch
+run), which agree with that remainder to 0.1 uA.
+
+| Branch | 0.3 V | mid-supply | 3.0 V |
+|---|---|---|---|
+| Bias (unit, cascode and VSW references) | 23.3 uA | 23.3 uA | 23.3 uA |
+| Square-root reference (M124, M121) | 10.0 uA | 10.0 uA | 10.0 uA |
+| Tails, Ib1 and Ib2 with their extra fingers | 85.6 uA | 85.4 uA | 84.7 uA |
+| Copy of IN at a quarter, with its keep-alive subtraction | 0.8 uA | 5.8 uA | 20.5 uA |
+| M123, the P tail copy | 36.4 uA | 9.8 uA | 0.2 uA |
+| Summing stage top sources | 42.8 uA | 79.3 uA | 119.5 uA |
+| Class-AB bias stacks | 20.1 uA | 20.1 uA | 20.1 uA |
+| Output pair, less what OUT sources into the load | 129.0 uA | 125.4 uA | 83.8 uA |
+| Total | 348.0 uA | 359.2 uA | 362.3 uA |
+
+The total peaks between these points, at 373.0 uA with the input at 2.17 V,
+where the N pair already carries most of its tail through the summing stage's
+top sources while the output pair still carries its quiescent current. The
+specification limits this figure to 400 uA at tt.
 
 ## Gate voltages above the rating
 
@@ -196,20 +228,22 @@ transient from the normal-mode operating point: normal mode with the input at
 VSSA and at VDDA, and test mode at the low tap reading the input (P only) and
 at the high tap reading OUT (N only). It takes the largest of the
 gate-to-source, gate-to-drain and gate-to-bulk voltages of every hv device
-after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the CI run on commit e7aa55f:
+after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the CI run on commit 4bb87b9:
 
 | Block | Type | Devices over 3.3 V | Devices | Largest gate voltage |
 |---|---|---|---|---|
-| test_mux | NMOS | 101 | 132 | 3.600 V |
-| test_mux | PMOS | 88 | 108 | 3.603 V |
-| input_stage (extracted) | NMOS | 10 | 57 | 3.600 V |
-| input_stage (extracted) | PMOS | 10 | 58 | 3.600 V |
-| output_stage | NMOS | 1 | 3 | 3.386 V |
-| output_stage | PMOS | 1 | 3 | 3.390 V |
-| summing_stage | NMOS and PMOS | 0 | 12 | 2.273 V |
+| test_mux | NMOS | 130 | 142 | 3.600 V |
+| test_mux | PMOS | 107 | 108 | 3.603 V |
+| input_stage (extracted) | NMOS | 10 | 74 | 3.600 V |
+| input_stage (extracted) | PMOS | 9 | 57 | 3.600 V |
+| output_stage | NMOS | 1 | 3 | 3.369 V |
+| output_stage | PMOS | 1 | 3 | 3.375 V |
+| summing_stage | NMOS and PMOS | 0 | 12 | 2.252 V |
 | bias | NMOS and PMOS | 0 | 12 | 1.941 V |
 
-In the test multiplexer these are the level shifters' output logic, the
+The complement inverters' PMOS devices are LV devices on VDDD, which sees at
+most 1.32 V, and are not in the table. In the test multiplexer these are the
+level-shifter latches and their output logic, the
 interlock gates, the tap, pin, feedback and bus switches and the ladder
 enables, whose gates swing from rail to rail. In the input stage they are the
 pair override switches, the tail switches, M122's copy, M126, and the input
@@ -229,8 +263,7 @@ devices see up to 3.45 V (tt) and 3.47 V (fs), and at ff_hot the largest is
 bench in its corner.
 
 Open-loop UGF against input common mode at each corner (open-loop bench,
-transistors). At ss_cold the five points whose operating point was lost are
-gaps.
+transistors).
 
 ![UGF against common mode](ugf_vs_cm.png)
 
@@ -252,7 +285,7 @@ Input-referred noise at each corner (.noise in the model bench, transistors).
 
 ![Noise spectrum](noise_spectrum.png)
 
-The drawn input stage (`layout/input_stage.py`, 200 x 193 um) and the routed
+The drawn input stage (`layout/input_stage.py`, 223 x 198 um) and the routed
 sequencer (`flow/run.sh`).
 
 ![Input stage layout](input_stage_layout.png)
@@ -261,15 +294,11 @@ sequencer (`flow/run.sh`).
 
 ## Known limits
 
-- The open-loop rows (ugf_flat_low, ugf_flat_high, dc_gain) have no figure at
-  ss_cold. The open-loop bench computes a fresh operating point for the AC
-  analysis at each 50 mV step of the common mode, and at ss_cold some of those
-  points are not found (five of 57 in the CI run, and the first point of the
-  DC sweep), which voids the run. Three attempts on the test multiplexer and
-  the bias are recorded in the design failures. The model's DC sweeps, which
-  start each point from the last, converge at every point at every corner,
-  and the model's effective transconductance at ss_cold spans 0.97 to 1.20 of
-  its mid-rail value.
+- The open-loop bench seeds the operating point of each 50 mV step from its
+  neighbour's solution, starting from mid-rail, because ngspice starts every
+  analysis from zero. From a cold start the operating point is found at every
+  step of two grids 25 mV apart at ss_cold, with little margin (design
+  failures, "Open-loop operating point at ss_cold, at its cause").
 - The model's gm is the signal current into the gain nodes at 10 kHz, which
   varies more over the common mode (up to 1.20 of mid-rail) than the open-loop
   UGF does (up to 1.04 at tt). Near the UGF the P pair's mirrored half reaches
@@ -282,8 +311,9 @@ sequencer (`flow/run.sh`).
   The summing stage's mirror and folding sources dominate it. ngspice's
   devices are silent in transient, so every noise figure here comes from
   .noise.
-- In test mode each asserted control line's level shifter draws its input
-  pair's current. With all ten lines high, a state the sequencer never drives,
-  VDDA drew 1.56 mA at tt and 2.10 mA at ff_hot (a scratch copy of the idd
-  bench, not kept, run with the earlier output pair that drew 62 uA less).
-  The supply current limit applies to normal mode.
+- In test mode with all ten control lines high, a state the sequencer never
+  drives, VDDA drew 620 uA at tt and 628 uA at ff_hot, of which the ladder
+  takes about 100 uA and the level shifters nothing (scratch copy of the idd
+  bench with the lines stepped to VDDD, schematic, with the input stage before
+  the steering mends). The earlier current-mode shifters drew 1.61 mA and
+  1.70 mA in the same deck. The supply current limit applies to normal mode.

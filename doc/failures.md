@@ -340,7 +340,9 @@ has 0.2 V at 1.08 V and -40 C (the complement sees VDDD only). Its NMOS stays
 hv, because an LV one leaks 25 nA from VDDD at ff_hot with the line low. The
 shifters are latches now (below).
 With every change in place, the extracted input stage and fresh operating
-points, no point of either grid is lost at ss_cold. GRIDS
+points, no point of either grid is lost at ss_cold (57 of 57 and 56 of 56
+converge in dynamic gmin stepping, with no source stepping or transient
+operating point).
 
 The open-loop bench now also seeds each point's operating point from its
 neighbour's solution as a nodeset, starting from mid-rail. That is not the

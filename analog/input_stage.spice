@@ -74,7 +74,7 @@ xm123 limit sqrt_h VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
 * Limiter, Ib6 and M126
 * Ib6 takes what M123 gives and the cascode M126 takes the rest from the P
 * tail, so IP = I(M123) up to Ib2. Ib6 and Ib2 each carry one finger more than
-* 4 Iref, so at the P-only end M126 still carries 2.5 uA and neither Ib6 nor
+* 4 Iref, so at the P-only end M126 carries at least 2.5 uA and neither Ib6 nor
 * M123 is pushed into triode by the other. M126 is an NMOS cascode at VBNC
 * rather than a PMOS diode: a PMOS with its well at VDDA was cut off by body
 * effect below about 0.45 V, where IP stepped to Ib2. When M123 gives more than

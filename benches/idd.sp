@@ -24,9 +24,6 @@ save @n.x1.xbias.xmp.nsg13_hv_pmos[ids] @n.x1.xbias.xmpc.nsg13_hv_pmos[ids]
 save @n.x1.xbias.xmppc.nsg13_hv_pmos[ids] @n.x1.xbias.xmsw1.nsg13_hv_pmos[ids]
 save @n.x1.xbias.xmsq.nsg13_hv_nmos[ids] @n.x1.xbias.xmabn.nsg13_hv_pmos[ids]
 save @n.x1.xsum.xm1.nsg13_hv_pmos[ids] @n.x1.xsum.xm2.nsg13_hv_pmos[ids]
-save @n.x1.xsum.xm3.nsg13_hv_pmos[ids] @n.x1.xsum.xm4.nsg13_hv_pmos[ids]
-save @n.x1.xsum.xm9.nsg13_hv_nmos[ids] @n.x1.xsum.xm10.nsg13_hv_nmos[ids]
-save @n.x1.xsum.xm11.nsg13_hv_nmos[ids] @n.x1.xsum.xm12.nsg13_hv_nmos[ids]
 save @n.x1.xout.xm1.nsg13_hv_pmos[ids] @n.x1.xout.xm3.nsg13_hv_pmos[ids]
 tran 20n $tend 0 50n
 
@@ -66,17 +63,10 @@ let branch_input = supply - branch_bias - branch_summing - branch_stacks - branc
 * Square-root loop reference, M124 and M121 into the bias block's sink
 let branch_sqrt = @n.x1.xbias.xmsq.nsg13_hv_nmos[ids]
 
-* Pair currents from the fold nodes. The N pair draws from VDDA through the
-* summing stage's top sources, and the P pair returns through its bottom ones.
-let pair_n = @n.x1.xsum.xm1.nsg13_hv_pmos[ids] - @n.x1.xsum.xm3.nsg13_hv_pmos[ids]
-let pair_n = pair_n + @n.x1.xsum.xm2.nsg13_hv_pmos[ids] - @n.x1.xsum.xm4.nsg13_hv_pmos[ids]
-let pair_p = @n.x1.xsum.xm11.nsg13_hv_nmos[ids] - @n.x1.xsum.xm9.nsg13_hv_nmos[ids]
-let pair_p = pair_p + @n.x1.xsum.xm12.nsg13_hv_nmos[ids] - @n.x1.xsum.xm10.nsg13_hv_nmos[ids]
-
 * At 0.3 V, mid-supply and VDDA-0.3 V
 let high = tend - 5u
 set high = "$&high"
-foreach name supply branch_bias branch_summing branch_stacks branch_output branch_input branch_sqrt pair_n pair_p
+foreach name supply branch_bias branch_summing branch_stacks branch_output branch_input branch_sqrt
   meas tran reading avg $name from=30u to=35u
   let reading_ua = reading*1e6
   echo "{$name}_0p3_ua = $&reading_ua"

@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/amarail.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all table test pytest gds rules signoff crossings offset300 sequencer flow model-long curves
+.PHONY: all table test pytest gds rules signoff crossings offset300 headroom sequencer flow model-long curves
 
 all: table
 
@@ -68,6 +68,22 @@ crossings: benches/tscan.sp build/cosim/tscan_sequencer.vvp gds
 offset300: gds
 	@mkdir -p runs/offset
 	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/offset300 | tee runs/offset/tt_300.txt
+
+# Outside CI, with the table kept in runs/headroom. Each run gets a fresh
+# folder, because signoff refuses one that holds files it did not write.
+HEADROOM_CORNERS = tt ss_cold ff_hot sf fs
+HEADROOM_BENCHES = headroom_open headroom_follower
+
+headroom: gds
+	@mkdir -p build/headroom
+	@for bench in $(HEADROOM_BENCHES); do for corner in $(HEADROOM_CORNERS); do \
+		echo $$corner $$bench; done; done | xargs -n 2 -P 3 sh -c \
+		'rm -rf build/headroom/$$0.$$1; \
+		signoff sim crossings/amarail.toml $$1 --corner $$0 --out build/headroom/$$0.$$1 \
+			> build/headroom/$$0.$$1.txt 2>&1; status=$$?; \
+		grep "^$$1 $$0:" build/headroom/$$0.$$1.txt || echo "$$1 $$0: failed, see build/headroom/$$0.$$1.txt"; \
+		exit $$status'
+	python3 benches/headroom_table.py table build/headroom runs/headroom --corners "$(HEADROOM_CORNERS)"
 
 # Outside CI; the results are kept in runs/model
 model-long: gds

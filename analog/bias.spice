@@ -14,14 +14,18 @@ xmp VBP VBP VDDA VDDA sg13_hv_pmos w=40u l=5u ng=4
 xcw2 VBP VSSA cparasitic c=50f
 
 * NMOS cascode reference
-* Narrow diodes leave about 0.3 V across the folding sources below the cascodes.
-* Half a unit is enough, because only gates hang on these lines.
+* A narrow diode leaves about 0.3 V across the folding sources below the
+* cascodes. Its width splits the bottom stack's room between the cascodes at
+* ff_hot and the sources at ss_cold. Half a unit is enough, because only gates
+* hang on these lines.
 xmpc VBNC VBP VDDA VDDA sg13_hv_pmos w=20u l=5u ng=2
-xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=1u l=3u
+xmnc VBNC VBNC VSSA VSSA sg13_hv_nmos w=1.2u l=3u
 
 * PMOS cascode reference
+* The width places DNP so that the top source at 60 uA and its cascode with
+* GP near VDDA both keep room.
 xmnpc VBPC VBN VSSA VSSA sg13_hv_nmos w=20u l=20u ng=2
-xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=1.5u
+xmppc VBPC VBPC VDDA VDDA sg13_hv_pmos w=1.25u l=1.5u
 
 * Square-root loop reference
 xmsq IREF_SQ VBN VSSA VSSA sg13_hv_nmos w=40u l=20u ng=4

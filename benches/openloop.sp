@@ -55,8 +55,9 @@ while index lt count
   let index = index + 1
 end
 
-echo "# vcm ugf" > ugf_cm.txt
+echo "# vcm ugf gain_db" > ugf_cm.txt
 set devmax = 0
+set gainmin = 1e3
 set ugfmin = 1e12
 set ugfmax = 0
 foreach step $order
@@ -80,15 +81,20 @@ foreach step $order
   end
   wrnodev solution.ic
 
-  * UGF, and at mid-rail the gain and the curves for the datasheet
+  * UGF and DC gain, and at mid-rail the curves for the datasheet
   ac dec 20 0.1 100meg
   meas ac ugf when vdb(out)=0
-  echo "$vcm $&ugf" >> ugf_cm.txt
+  let dc = vdb(out)[0]
+  echo "$vcm $&ugf $&dc" >> ugf_cm.txt
   if ugf lt $ugfmin
     set ugfmin = "$&ugf"
   end
   if ugf gt $ugfmax
     set ugfmax = "$&ugf"
+  end
+  if dc lt $gainmin
+    set gainmin = "$&dc"
+    set gainvcm = "$vcm"
   end
   if $step eq $&middle
     let gain = vdb(out)[0]
@@ -114,5 +120,7 @@ echo "ugf_ratio_min = $&ratio_min"
 echo "ugf_ratio_max = $&ratio_max"
 echo "ugf_mid_mhz = $&ugf_mid_mhz"
 echo "out_dev_mv = $&out_dev_mv"
+echo "gain_min_db = $gainmin"
+echo "gain_min_vcm_v = $gainvcm"
 .endc
 .end

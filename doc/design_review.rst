@@ -6,8 +6,8 @@ by working concrete cases through it by hand. A second reading of the plan
 added two cases on the pair override and the test scan, and a reading of the
 first cut (netlists, benches, records at five corners and a CI log) added the
 CR cases, and a reading of the amplifier with its model, logic and drawn input
-stage added the RR cases, of which RR-1 to RR-3, RR-6 and RR-9 are entered
-here. The table keeps every finding with its failing case, severity, fix,
+stage added the RR cases, of which RR-1 to RR-4, RR-6, RR-9, RR-10, RR-18,
+RR-19 and RR-21 are entered here. The table keeps every finding with its failing case, severity, fix,
 and the bench or run that now covers it. Figures in the failing cases are hand estimates from the process
 specification and the kit's model cards unless a run is named.
 
@@ -241,11 +241,72 @@ specification and the kit's model cards unless a run is named.
      - major
      - The loop was measured at 0.3 V, mid-supply and VDDA-0.3 V, and the
        phase margin dipped to 56.7 degrees at 0.6 V at ff_hot between those
-       points.
-     - The loop bench steps the input from 0.3 V to VDDA-0.3 V in 0.1 V and
-       judges the lowest UGF and margin. The edge row at 0.1 V and VDDA-0.1 V
-       and the 4.4 MHz and 57 degree goal are not entered yet.
-     - loop, every corner (in part)
+       points. Near the rails the output pair leaves saturation and the UGF
+       fell to 3.98 MHz at VDDA-0.1 V at ff_hot, where no row looked.
+     - The loop bench steps the input from 0.1 V to VDDA-0.1 V in 0.1 V and
+       judges the lowest UGF and margin from 0.3 V to VDDA-0.3 V. The row
+       loop_pm_edge holds the margin at 0.1 V and VDDA-0.1 V to 45 degrees.
+       The goal of 4.4 MHz and 60 degrees is met with the smaller top mirror
+       (RR-19).
+     - loop_ugf, loop_pm and loop_pm_edge, loop bench at every corner
+   * - RR-4
+     - major
+     - At ff_hot and a 0.1 V input the summing stage's top cascode xsum.xm4
+       had 15 mV of VDS above VDSAT and the bottom cascodes 34 to 43 mV, and
+       no row would see a device leave saturation while the mid-supply gain
+       stayed high.
+     - The open-loop bench prints gain_min_db, the least DC gain over its
+       common-mode sweep, held to 75 dB by the row openloop_gain_min. The
+       stacks are budgeted as in RR-10, and `make headroom` records each
+       device's least margin.
+     - openloop_gain_min at every corner; the headroom run (runs/headroom)
+   * - RR-10
+     - major
+     - 100 mV above VDSAT on every summing-stage device did not fit at
+       ff_hot, and the cascode biases put the room of each stack in the wrong
+       place: xm4 had 18.8 mV in the follower at 0.1 V while xm2 had 203 mV,
+       xm9 and xm10 31 mV at 3.5 V, and xm11 and xm12 41.6 mV at ss_cold
+       (headroom run of the landed tree).
+     - xm11 and xm12 twice as wide on a gate line of their own at half the
+       unit's current density (5 uA more supply), the VBNC diode widened to
+       lower DPP, the top cascodes at 120u/2u with the VBPC diode widened to
+       raise DNP, and the top mirror at W/L = 60. The goal is 50 mV on each
+       device at every corner and common mode.
+     - openloop_gain_min and loop_gain_edge; the headroom run
+   * - RR-18
+     - blocker
+     - xm11 and xm12 at twice the width on VBN would sink 80 uA each, and xm1
+       to xm4 at twice the width with the biases as landed dropped DNP by
+       54 mV and gave 53.5 degrees and 3.97 MHz at ff_hot.
+     - The bottom sources are widened with their own gate line at the same
+       current (xmfp and xmfn in the summing stage, 5 uA charged to the
+       supply), VBPC and VBNC are set by their diodes' widths from the stack
+       budget, and the top mirror became smaller, not wider. THD is judged
+       with each change, and the faster mirror improved it.
+     - loop and thd at every corner; supply_current; the headroom run
+   * - RR-19
+     - major
+     - A 60 degree goal had no free lever within 12 uA and 3% of Cc, and the
+       Miller-plate fault read 53.4 degrees against 55, so a better margin
+       could let it escape.
+     - The top mirror's pole was the lever: 180u/3u instead of 160u/4u gives
+       62 degrees at ff_hot with no change to Cc or the output stage, and
+       the offset's 3 sigma rises from 4.1 to 4.9 mV. The plate fault then
+       read 59.9 degrees, so the planted fault is now a Miller capacitor
+       drawn 17 um instead of 27 um, which loop_pm catches.
+     - loop_pm at every corner; fault miller_cap_size
+   * - RR-21
+     - major
+     - The open-loop sweep holds OUT at mid-supply, so gain_min_db cannot see
+       the follower's thinnest points: at ff_hot at VDDA-0.1 V the output
+       PMOS is in triode, the class-AB PMOS is off, and the follower's loop
+       gain at 10 Hz was 59.1 dB.
+     - The loop bench prints the 10 Hz loop gain at 0.1 V and VDDA-0.1 V,
+       held to 60 dB by the row loop_gain_edge, which reads no device by
+       name. The wider, longer top mirror raised it at ff_hot, and
+       `make headroom` covers the follower at 0.1 V, mid-supply and
+       VDDA-0.1 V.
+     - loop_gain_edge at every corner; the headroom run
    * - RR-6
      - minor
      - Three comments disagreed with the circuit: the VSW divider draws

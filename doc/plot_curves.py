@@ -77,20 +77,37 @@ def figure_from_log(path, name):
 
 
 def read_ugf(path):
-    """Common mode and UGF from the open-loop bench's record.
+    """Common mode, UGF and DC gain from the open-loop bench's record.
 
-    A point whose operating point was lost has a common mode and no UGF; it
-    comes back as nan, so that the curve shows the gap."""
-    points = [(row[0], row[1] if len(row) == 2 else math.nan) for row in read_rows(path, {1, 2})]
-    if not any(math.isfinite(ugf) for _, ugf in points):
+    A point that lost its UGF has its common mode and gain only, and one that
+    lost its AC analysis has its common mode only. The missing values come
+    back as nan, so that the curves show the gaps."""
+    points = []
+    for row in read_rows(path, {1, 2, 3}):
+        if len(row) == 3:
+            points.append(row)
+        elif len(row) == 2:
+            points.append([row[0], math.nan, row[1]])
+        else:
+            points.append([row[0], math.nan, math.nan])
+    if not any(math.isfinite(point[1]) for point in points):
         raise RecordError(f"{path}: no UGF")
     return np.array(points)
 
 
-def figure(plt, height=3.6):
-    fig, axis = plt.subplots(figsize=(FIGURE_WIDTH, height), dpi=DPI)
-    axis.grid(True, alpha=0.3)
-    return fig, axis
+def read_loop(path):
+    """Input, UGF, phase margin and 10 Hz loop gain from the loop bench's record."""
+    table = read_columns(path, 4)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: inputs not in rising order")
+    return table
+
+
+def figure(plt, height=3.6, rows=1):
+    fig, axes = plt.subplots(rows, 1, sharex=True, figsize=(FIGURE_WIDTH, height), dpi=DPI)
+    for axis in np.atleast_1d(axes):
+        axis.grid(True, alpha=0.3)
+    return fig, axes
 
 
 def save(fig, name, out, source):
@@ -118,6 +135,21 @@ def ugf_against_cm(plt, runs, out):
     axis.set_ylabel("open-loop UGF (MHz)")
     axis.legend(fontsize=8)
     save(fig, "ugf_vs_cm.png", out, "openloop bench, extracted input stage")
+
+
+def loop_against_cm(plt, runs, out, corners=("tt", "ss_cold", "ff_hot")):
+    fig, (top, bottom) = figure(plt, height=4.8, rows=2)
+    for corner in corners:
+        table = read_loop(runs / "loop" / corner / "loop_cm.txt")
+        top.plot(table[:, 0], table[:, 1] / 1e6, marker=".", label=corner)
+        bottom.plot(table[:, 0], table[:, 2], marker=".", label=corner)
+    top.axhline(4, color="black", linestyle="--", linewidth=1, label="row limit, 0.3 V to VDDA-0.3 V")
+    bottom.axhline(55, color="black", linestyle="--", linewidth=1, label="row limit, 0.3 V to VDDA-0.3 V")
+    top.set_ylabel("loop UGF (MHz)")
+    bottom.set_ylabel("phase margin (deg)")
+    bottom.set_xlabel("follower input (V)")
+    top.legend(fontsize=8)
+    save(fig, "loop_vs_cm.png", out, "loop bench, unity-gain follower, extracted input stage")
 
 
 def bode(plt, runs, out, corner="tt"):
@@ -223,11 +255,26 @@ def noise_spectrum(plt, runs, out):
     save(fig, "noise_spectrum.png", out, ".noise in the model bench, extracted input stage")
 
 
+FIGURES = {
+    "ugf_vs_cm": ugf_against_cm,
+    "loop_vs_cm": loop_against_cm,
+    "openloop_bode": bode,
+    "offset_histogram": offset_histogram,
+    "thd_spectrum": thd_spectrum,
+    "noise_spectrum": noise_spectrum,
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/amarail/spec"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("figures", nargs="*", metavar="FIGURE",
+                        help=f"one of {', '.join(FIGURES)}; every one if none is named")
     options = parser.parse_args()
+    unknown = [name for name in options.figures if name not in FIGURES]
+    if unknown:
+        parser.error(f"no figure named {', '.join(unknown)}")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -235,11 +282,8 @@ def main():
 
     runs, out = Path(options.runs), Path(options.out)
     try:
-        ugf_against_cm(plt, runs, out)
-        bode(plt, runs, out)
-        offset_histogram(plt, runs, out)
-        thd_spectrum(plt, runs, out)
-        noise_spectrum(plt, runs, out)
+        for name in options.figures or FIGURES:
+            FIGURES[name](plt, runs, out)
     except RecordError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

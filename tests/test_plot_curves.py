@@ -65,14 +65,55 @@ def test_harmonic_levels_without_fundamental_fails():
         plot_curves.harmonic_levels(np.zeros(100), 2)
 
 
+def test_ugf_record_known_answer(tmp_path):
+    table = plot_curves.read_ugf(write(tmp_path, "# vcm ugf gain_db\n0.6 4.9E+06 84.5\n0.65 4.8e6 85\n"))
+    assert table.shape == (2, 3)
+    assert table[0, 1] == 4.9e6 and table[1, 0] == 0.65 and table[1, 2] == 85
+
+
 def test_ugf_record_keeps_lost_points_as_gaps(tmp_path):
     import math
-    table = plot_curves.read_ugf(write(tmp_path, "# vcm ugf\n0.6 4.9E+06\n0.65 \n0.7 4.8e6\n"))
+    table = plot_curves.read_ugf(write(tmp_path, "# vcm ugf gain_db\n0.6 4.9E+06 84.5\n0.65  84.7\n0.7\n"))
     assert table[0, 1] == 4.9e6 and table[2, 0] == 0.7
-    assert math.isnan(table[1, 1])
+    assert math.isnan(table[1, 1]) and table[1, 2] == 84.7
+    assert math.isnan(table[2, 1]) and math.isnan(table[2, 2])
 
 
-@pytest.mark.parametrize("text", ["0.6 4.9e6 1\n", "0.6 x\n", "0.65\n0.7\n", "0.6 inf\n", ""])
+@pytest.mark.parametrize("text", ["0.6 4.9e6 84 1\n", "0.6 x 84\n", "0.65 84\n0.7\n", "0.6 inf 84\n", ""])
 def test_ugf_record_bad_input_fails(tmp_path, text):
     with pytest.raises(plot_curves.RecordError):
         plot_curves.read_ugf(write(tmp_path, text))
+
+
+def test_ugf_record_missing_file_fails(tmp_path):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_ugf(tmp_path / "absent.txt")
+
+
+LOOP_RECORD = """# vin ugf_hz pm_deg gain10_db
+0.1 4.1893E+06 63.4087 74.3667
+0.2 4.94044E+06 63.0085 91.4195
+0.3 5.07116E+06 62.9974 103.819
+"""
+
+
+def test_loop_record_known_answer(tmp_path):
+    table = plot_curves.read_loop(write(tmp_path, LOOP_RECORD))
+    assert table.shape == (3, 4)
+    assert table[0, 1] == 4.1893e6 and table[1, 2] == 63.0085 and table[2, 3] == 103.819
+
+
+@pytest.mark.parametrize("text", [
+    LOOP_RECORD + "0.4 5.1e6 62.7\n",                 # short row
+    LOOP_RECORD + "0.4 5.1e6 62.7 ?\n",               # garbled
+    LOOP_RECORD + "0.3 5.1e6 62.7 104\n",             # input repeated
+    "# vin ugf_hz pm_deg gain10_db\n",                # no rows
+])
+def test_loop_record_bad_input_fails(tmp_path, text):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_loop(write(tmp_path, text))
+
+
+def test_loop_record_missing_file_fails(tmp_path):
+    with pytest.raises(plot_curves.RecordError):
+        plot_curves.read_loop(tmp_path / "absent.txt")

@@ -412,3 +412,77 @@ The schematic of the new stage gives the same values to 1 uV, and the old
 schematic gives the old ones, so the drawing did not move it. The keep-alive
 and the extra Ib2 and Ib6 fingers shift which common mode carries equal
 tails by a few millivolts, and the balance stays well inside 150 mV.
+
+## Phase margin set by the top mirror's pole
+
+With the loop judged from 0.3 V to VDDA-0.3 V, the lowest margin was
+57.8 degrees at ff_hot with the input at 2.1 V (CI run on commit 4bb87b9),
+against a goal of 60 degrees before the summing and output stages are drawn.
+The top mirror xm1 and xm2 (160u/4u each) hangs about 1.5 pF of gate on MT,
+and the half of the signal that goes round the mirror arrives late near the
+UGF. Four trials on scratch copies (fast decks of the loop bench, one
+operating point and one AC sweep a point, extracted input stage, ff_hot):
+- 80u/2u, the same W/L at a quarter of the gate area: 69.9 degrees, but the
+  mirror's mismatch took the offset's 3 sigma at mid-rail from 4.12 mV to
+  7.02 mV (offset, tt, 50 samples), too near 7.5 mV.
+- 120u/3u: 64.0 degrees.
+- 150u/2.5u, with the top cascodes at 120u/2u: 65.5 degrees (loop, ff_hot)
+  and 6.00 mV of offset (offset, tt).
+- 180u/3u, with the same cascodes: 62.0 degrees (loop, ff_hot) and 4.89 mV of
+  offset (offset, tt). This one was taken.
+Top cascodes of 160u/4u, tried for gain, cost 6 degrees (58.1 degrees at
+2.1 V), because their gate and junction area load the fold nodes. The faster
+mirror also shortens the fold delay that sets the THD: -78.3 dB at ff_hot with
+150u/2.5u, against -71.0 dB before (thd, ff_hot, scratch run).
+
+## Miller-plate fault escaped the better margin
+
+The planted fault that put the P-side Miller capacitor's plate on GP read
+53.4 degrees against 55 before the mirror change and 59.9 degrees after it
+(loop points at ff_hot, scratch deck), so loop_pm no longer caught it. Moving
+both plates onto the gain nodes, plain Miller compensation, gave 55.2 degrees,
+too close to the limit to be a reliable catch. The fault now draws both Miller
+capacitors 17 um square instead of 27 um, a slip in one number: the loop UGF
+rises to about 12 MHz and the margin falls to about 20 degrees at ff_hot.
+
+## Summing-stage headroom at the corners
+
+Operating-point margins (VDS less the model's VDSS) on the landed tree
+(`make headroom`, extracted input stage): xm4 18.8 mV at ff_hot in the
+follower at 0.1 V, xm9 and xm10 31 mV at ff_hot at 3.5 V, xm11 and xm12
+41.6 mV at ss_cold. Each stack has room at every corner (at ff_hot the top
+pair has 0.632 V of output VSG against 0.41 V of VDSS), but the cascode
+biases put it in the wrong place and the bottom sources ran at a high
+current density. Mends, each tried on scratch decks at ff_hot, ss_cold and tt:
+- xm11 and xm12 twice as wide on a gate line of their own at half the unit's
+  current density (a 40u/20u diode fed 5 uA from half a VBP unit), so each
+  still sinks 40 uA: xm11 rose from 41.6 to 98.7 mV at ss_cold.
+- The VBNC diode from 1u to 1.2u wide lowers DPP: xm9 and xm10 rose from 31
+  to 74 mV at ff_hot, and xm11 kept 68 mV at ss_cold. At 1.5u it fell to
+  32 mV.
+- The VBPC diode from 1u to 1.25u wide with the top cascodes at 120u/2u
+  raises DNP: xm4 rose from 18 to 62 mV at ff_hot at 0.1 V. With the mirror
+  at W/L = 40, xm2 at 60 uA then kept too little at the top of the range, so
+  the mirror is W/L = 60.
+- A mirror of 160u/2u alone put MT so near VDDA that xm3 kept 13 mV and the
+  mirror branch's floating source left saturation at 0.1 V.
+- The output PMOS 1.25 and 1.5 times as wide, with its replica scaled to keep
+  the quiescent current, raised GP and left xm4 below VDSAT at 0.1 V.
+The supply current rose by 5 uA, the new gate line.
+
+## Follower loop gain at VDDA-0.1 V at ff_hot
+
+With the input at 3.5 V at ff_hot the output PMOS sources 253 uA with 0.1 V
+across it, in triode (gm 0.92 mS, gds 1.72 mS), and the class-AB PMOS xm7 is
+off, so GN stays put and OUT follows GP alone at about half its swing. The
+loop gain at 10 Hz was 59.1 dB against 60 dB (scratch deck, extracted input
+stage). Attempts, each read at that point:
+1. More room in the bottom stack (xm9 and xm10 from 31 to 74 mV): no change,
+   58.1 dB with the 80u/2u mirror of the phase-margin trials.
+2. A longer or wider top mirror, for a lower VDSAT and more output resistance
+   at DNP: 120u/3u 59.2 dB, 160u/2u 59.9 dB, 180u/3u 60.0 dB. Longer top
+   cascodes (160u/4u) gave 58.9 dB.
+3. The output PMOS 1.25 and 1.5 times as wide with its replica: 58.4 and
+   58.7 dB, and xm4 left saturation at 0.1 V.
+The 180u/3u mirror with 120u/2u cascodes was taken for the phase margin and
+the offset as well.

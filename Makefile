@@ -42,7 +42,7 @@ sequencer:
 build/gds/input_stage.gds: layout/input_stage.py
 	$(KLAYOUT) -r layout/input_stage.py
 
-table: benches/tscan.sp build/cosim/tscan_sequencer.vvp flow
+table: benches/tscan.sp build/cosim/tscan_sequencer.vvp flow gds
 	@set -e; for bench in $(BENCHES); do \
 		echo "== $$bench, tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt; \

@@ -55,6 +55,8 @@ echo "ladder_na = $&ladder_na"
 * also holds the test multiplexer, whose logic draws only leakage here.
 let branch_bias = @n.x1.xbias.xmp.nsg13_hv_pmos[ids] + @n.x1.xbias.xmpc.nsg13_hv_pmos[ids]
 let branch_bias = branch_bias + @n.x1.xbias.xmppc.nsg13_hv_pmos[ids] + @n.x1.xbias.xmsw1.nsg13_hv_pmos[ids]
+* the summing stage's gate line for its bottom sources is a bias line too
+let branch_bias = branch_bias + @n.x1.xsum.xmfp.nsg13_hv_pmos[ids]
 let branch_summing = @n.x1.xsum.xm1.nsg13_hv_pmos[ids] + @n.x1.xsum.xm2.nsg13_hv_pmos[ids]
 let branch_stacks = @n.x1.xout.xm3.nsg13_hv_pmos[ids] + @n.x1.xbias.xmabn.nsg13_hv_pmos[ids]
 let branch_output = @n.x1.xout.xm1.nsg13_hv_pmos[ids] - sourced

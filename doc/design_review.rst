@@ -247,7 +247,8 @@ specification and the kit's model cards unless a run is named.
        judges the lowest UGF and margin from 0.3 V to VDDA-0.3 V. The row
        loop_pm_edge holds the margin at 0.1 V and VDDA-0.1 V to 45 degrees.
        The goal of 4.4 MHz and 60 degrees is met with the smaller top mirror
-       (RR-19).
+       (RR-19): 5.25 MHz and 62.0 degrees at ff_hot, 66.4 degrees at the
+       edges (sign-off run on commit bff57dd).
      - loop_ugf, loop_pm and loop_pm_edge, loop bench at every corner
    * - RR-4
      - major
@@ -270,8 +271,10 @@ specification and the kit's model cards unless a run is named.
      - xm11 and xm12 twice as wide on a gate line of their own at half the
        unit's current density (5 uA more supply), the VBNC diode widened to
        lower DPP, the top cascodes at 120u/2u with the VBPC diode widened to
-       raise DNP, and the top mirror at W/L = 60. The goal is 50 mV on each
-       device at every corner and common mode.
+       raise DNP, and the top mirror at W/L = 60. The goal of 50 mV on each
+       device at every corner and common mode is met, with 62.2 mV least
+       (xm4, ff_hot, follower at 0.1 V; headroom run on the circuits of
+       commit bff57dd).
      - openloop_gain_min and loop_gain_edge; the headroom run
    * - RR-18
      - blocker
@@ -303,7 +306,8 @@ specification and the kit's model cards unless a run is named.
        gain at 10 Hz was 59.1 dB.
      - The loop bench prints the 10 Hz loop gain at 0.1 V and VDDA-0.1 V,
        held to 60 dB by the row loop_gain_edge, which reads no device by
-       name. The wider, longer top mirror raised it at ff_hot, and
+       name. The wider top mirror raised it to 60.03 dB at ff_hot (sign-off
+       run on commit bff57dd), the thinnest margin of any row, and
        `make headroom` covers the follower at 0.1 V, mid-supply and
        VDDA-0.1 V.
      - loop_gain_edge at every corner; the headroom run

@@ -31,9 +31,10 @@ and every bench of `signoff/amarail.toml` simulates its extracted netlist, with
 the other four blocks as schematics that carry estimated wire loads. The test
 scan runs the sequencer's RTL in ngspice through d_cosim, so the control lines
 come from the RTL through the real level shifters. Every figure below comes
-from `signoff run signoff/amarail.toml` in the clean-clone CI run on commit
-4bb87b9 recorded under "Continuous integration", over the five corners (tt,
-ss_cold, ff_hot, sf, fs), and gives the worst corner. Offsets are the mean
+from `signoff run signoff/amarail.toml` on commit bff57dd, which has the
+circuits and benches of this tree, over the five corners (tt, ss_cold,
+ff_hot, sf, fs), and gives the worst corner. The clean-clone CI run recorded
+under "Continuous integration" gave the same figures. Offsets are the mean
 plus or minus 3 sigma of 50 fixed-seed mismatch samples at tt. The sign-off
 options carry no convergence aid. signoff's own table calls these figures "on
 the schematic", because four of the five blocks stay schematic. The table is
@@ -44,24 +45,24 @@ as notes.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| ugf_flat_low | at least 0.8 | 0.960 (ff_hot) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | met |
-| ugf_flat_high | at most 1.2 | 1.081 (ff_hot) | as above, greatest | transistors | met |
-| dc_gain | at least 75 dB | 90.5 dB (ff_hot) | open loop, OUT at mid-supply | transistors | met |
-| loop_ugf | at least 4 MHz | 4.95 MHz (ff_hot) | unity-gain follower, stated load, lowest over 0.3 V to VDDA-0.3 V in 0.1 V steps | transistors | met |
-| loop_pm | at least 55 deg | 57.8 deg (ff_hot) | as above | transistors | met |
-| thd | at most -66 dB | -71.0 dB (ff_hot) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
-| offset_mid | 3 sigma at most 7.5 mV | 4.12 mV | mid-rail, tt | transistors | met |
-| offset_shift | 3 sigma at most 12 mV | 3.90 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
-| supply_current | at most 400 uA | 373.0 uA | normal mode, tt, VDDA current less what OUT sources into the load, largest over 0.3 V to VDDA-0.3 V (at 2.17 V) | transistors | met |
+| ugf_flat_low | at least 0.8 | 0.983 (ss_cold) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | met |
+| ugf_flat_high | at most 1.2 | 1.104 (ff_hot) | as above, greatest | transistors | met |
+| dc_gain | at least 75 dB | 86.5 dB (ff_hot) | open loop, OUT at mid-supply | transistors | met |
+| loop_ugf | at least 4 MHz | 5.25 MHz (ff_hot) | unity-gain follower, stated load, lowest over 0.3 V to VDDA-0.3 V in 0.1 V steps | transistors | met |
+| loop_pm | at least 55 deg | 62.0 deg (ff_hot) | as above | transistors | met |
+| thd | at most -66 dB | -74.7 dB (ff_hot) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
+| offset_mid | 3 sigma at most 7.5 mV | 4.89 mV | mid-rail, tt | transistors | met |
+| offset_shift | 3 sigma at most 12 mV | 4.36 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
+| supply_current | at most 400 uA | 378.1 uA | normal mode, tt, VDDA current less what OUT sources into the load, largest over 0.3 V to VDDA-0.3 V (at 2.17 V) | transistors | met |
 | ladder_off | at most 100 nA | 1.76 nA (ff_hot) | ladder current in normal mode | transistors | met |
-| noise_density (stretch) | at most 30 nV/rtHz | 75.6 nV/rtHz (ff_hot), 55.2 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
-| dynamic_range (stretch) | at least 100 dB | 88.2 dB (ff_hot), 92.3 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
+| noise_density (stretch) | at most 30 nV/rtHz | 83.5 nV/rtHz (ff_hot), 61.5 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
+| dynamic_range (stretch) | at least 100 dB | 91.2 dB (ff_hot), 93.6 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
 | follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
-| step_overshoot | at most 20% | 15.0% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| startup | at most 20 us | 6.09 us (ss_cold) | follower settled to 10 mV after VDDA power-up | transistors | met |
-| test_scan | at most 1 mV | 0.018 mV (ff_hot) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
-| model_thd | at most 3 dB | 0.42 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
+| step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
+| startup | at most 20 us | 7.35 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
 | flow_drc | 0 | 0 | detailed-route DRC | routed sequencer | met |
@@ -73,26 +74,33 @@ Rows of our own:
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| openloop_out_centred | at most 100 mV | 0.14 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | met |
-| tail_balance | within 150 mV | 1.7 mV (sf) | common mode where IN = IP, less VDDA/2 | transistors | met |
-| tscan_deselected_tail | at most 2 uA | 0.026 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
+| openloop_out_centred | at most 100 mV | 0.03 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | met |
+| tail_balance | within 150 mV | 2.7 mV (sf) | common mode where IN = IP, less VDDA/2 | transistors | met |
+| tscan_deselected_tail | at most 2 uA | 0.008 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
 | tscan_selected_tail_low / _high | 32 to 48 uA | 39.6 to 42.9 uA | selected pair's tail at the same steps | transistors and RTL | met |
 | tscan_wrong_steps | 0 | 0 | reads where a wrong tap, bus or mode line is driven or the bus input is over 50 mV from its tap | transistors and RTL | met |
-| reset_inp_peak | at most 100 uA | 81.6 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
+| reset_inp_peak | at most 100 uA | 81.2 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
 | reset_inp_charge | at most 3 pC | 1.26 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
-| model_gm_flat_low / _high | 0.9 to 1.25 | 0.984 (ss_cold) to 1.120 (sf) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
+| model_gm_flat_low / _high | 0.9 to 1.25 | 0.987 (ss_cold) to 1.122 (ff_hot) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
 | gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
+| loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
+| loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
+| openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
 
 The drawn input stage (223 x 198 um) passes its own configuration,
-`signoff/input_stage.toml`, with SIGNOFF PASS in the same CI run: zero DRC
+`signoff/input_stage.toml`, with SIGNOFF PASS (run on commit 1494d9e): zero DRC
 errors in the kit's deck, an LVS match with `analog/input_stage.spice`, the
-row tail_balance_drawn (1.7 mV at the worst corner, sf, on the extracted
+row tail_balance_drawn (2.7 mV at the worst corner, sf, on the extracted
 netlist), and the swapped-finger fault caught by LVS. The project's own check
 of LU.b and of the wide-metal spacing finds no violation on the same GDS. The
-other three planted faults are caught in the same run: the Miller capacitor's
-plate on GP by loop_pm at ff_hot (53.4 deg), the square-root reference sink
-at half size by model_gm_flat_high (1.58 to 1.63 at every corner), and the
-lost break-before-make gap by sequencer_bench (14 880 failures).
+other three planted faults are caught in the sign-off run: both Miller
+capacitors drawn 17 um instead of 27 um by loop_pm (17.0 to 28.8 deg at every
+corner), the square-root reference sink at half size by model_gm_flat_high
+(1.58 to 1.63 at every corner), and the lost break-before-make gap by
+sequencer_bench (14 880 failures). The Miller capacitor's plate on GP, the
+fault planted before, reads 59.9 deg at ff_hot with the smaller top mirror
+and is no longer caught, so the slip was aimed afresh
+(`doc/failures.md`).
 
 At ss_cold a cold-start operating point of the open-loop deck converges at
 every 50 mV step from 0.1 V to 2.9 V and on the same grid shifted by 25 mV
@@ -100,12 +108,22 @@ every 50 mV step from 0.1 V to 2.9 V and on the same grid shifted by 25 mV
 `doc/failures.md`), where the circuit before the steering mends lost five
 points. The supply budget by branch is in `doc/datasheet.md`.
 
+The summing stage's devices keep at least 62 mV of VDS above the model's
+VDSS at every corner, over the open-loop common-mode sweep and in the
+follower at 0.1 V, mid-supply and VDDA-0.1 V (`make headroom`, recorded in
+`runs/headroom/table.md` on the circuits of commit bff57dd), where the tree
+before had 18.8 mV. The follower's loop at the crossing of fast transistors
+with the passives at wcs (ff, 105 C, 3.6 V) has 4.34 MHz and 67.2 deg
+(`signoff sim crossings/amarail.toml loop --corner ff_res_wcs`, commit
+bff57dd), against 4.13 MHz before.
+
 Runs outside CI are recorded in `doc/crossings.md` (the crossings of slow and
 cold, fast and hot at low supply, and passives against transistors), in
 `runs/offset/tt_300.txt` (300 offset samples at tt) and in `runs/model/`
 (long model records). All three were made with the input stage, bias and
-level shifters before the steering mends of this tree (the earlier output
-pair too, for the offset run), and have not been run again since.
+level shifters before the steering mends (the earlier output pair too, for
+the offset run) and before the summing stage's mends of this tree, and have
+not been run again since.
 
 ## Pins and modes
 
@@ -125,10 +143,10 @@ takes the sequencer's ten control lines as VDDD-level inputs.
 | `layout/input_stage.py` | the KLayout script that draws the input stage into `build/gds/input_stage.gds` |
 | `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing on a GDS |
 | `layout/plot_layout.py` | makes `doc/input_stage_layout.png` |
-| `benches/` | plain ngspice testbench decks, `thd_fft.py` that measures the THD record, `gate_stress.py` that lists gate voltages, the sequencer's Icarus testbenches with `sequencer.sh`, `flow.sh` that reads the routed sequencer, and `crossings.sh` for the crossings |
+| `benches/` | plain ngspice testbench decks, `headroom_table.py` that tabulates the headroom benches' records, `thd_fft.py` that measures the THD record, `gate_stress.py` that lists gate voltages, the sequencer's Icarus testbenches with `sequencer.sh`, `flow.sh` that reads the routed sequencer, and `crossings.sh` for the crossings |
 | `benches/tscan_deck.py` | types out `benches/tscan.sp`, the test scan with the sequencer in d_cosim (`tscan_sequencer.sv` wraps it in one input and one output vector) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `crossings/amarail.toml` | the sign-off configuration with two corners of passives against transistors, used outside CI |
+| `crossings/amarail.toml` | the sign-off configuration with two corners of passives against transistors and the headroom benches, used outside CI |
 | `tests/` | pytest tests of the project's own measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_curves.py` | makes the datasheet's curves from the records of a sign-off run |
@@ -145,7 +163,7 @@ ngspice's d_cosim bridge for it, KLayout, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off command
 that judges every row of the specification. Python 3 with numpy, scipy, pytest
 and the klayout module runs the model, the measurement scripts and their tests
-(`.ci/run` installs them).
+(`.ci/run` installs them), and matplotlib makes the curves.
 
     make            # runs every testbench at the typical corner and prints its figures
     make test       # pytest, the layout rule check, the flow, signoff run on each configuration, the pending list
@@ -154,6 +172,7 @@ and the klayout module runs the model, the measurement scripts and their tests
     make curves     # after make test: the datasheet's curves from the sign-off records
     make crossings  # outside CI: each block's shortest bench at the corner crossings
     make offset300  # outside CI: 300 offset samples at tt
+    make headroom   # outside CI: summing-stage margins at every corner, into runs/headroom
     make model-long # outside CI: long model records and spectra at every corner
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -192,14 +211,21 @@ come from that run.
   to the analog blocks. The sequencer's outputs
   leave d_cosim 1 ns after the clock edge, because d_cosim cannot take back
   a rejected analog step (the design failures give both).
-- The model's gm, the signal current into the gain nodes, spans 0.98 to 1.12
+- The model's gm, the signal current into the gain nodes, spans 0.99 to 1.12
   of its mid-rail value over the common mode, while the open-loop UGF spans
-  0.96 to 1.08 (both from the CI run on commit 4bb87b9). Near the UGF the P
+  0.98 to 1.10 (both from the sign-off run on commit bff57dd). Near the UGF the P
   pair's mirrored half arrives late through the floating source, which
   flattens the UGF (`model/README.md`). The model takes one second pole from
   mid-rail and is not used for the UGF against common mode.
-- Dynamic range in 20 kHz is 88.2 to 92.3 dB on the model against the 100 dB
-  stretch row (CI run on commit 4bb87b9), set by the input stage's 1/f noise.
+- Dynamic range in 20 kHz is 91.2 to 93.6 dB on the model against the 100 dB
+  stretch row (sign-off run on commit bff57dd), set by the input stage's 1/f
+  noise.
+- The follower's loop gain at 10 Hz with the input at VDDA-0.1 V is 60.03 dB
+  at ff_hot against the 60 dB row of our own (sign-off run on commit
+  bff57dd). The output PMOS is in triode there, and the class-AB NMOS carries
+  the whole output branch with 2.17 V across it, so its substrate current
+  loads the gain node. Three tries on the summing stage and the output pair
+  moved it by at most 0.9 dB (`doc/failures.md`).
 - The level shifters are latches with no static current. With all ten lines
   high, a state the sequencer never drives, VDDA drew 620 uA at tt and
   628 uA at ff_hot, against 1.61 mA and 1.70 mA with the earlier shifters
@@ -207,6 +233,7 @@ come from that run.
   before the steering mends); the ladder takes about 100 uA of it. A line that
   is high when VDDD collapses stays latched until VDDD returns with the line
   low. The specification limits the supply current in normal mode only.
-- Input noise at 10 kHz is 55 to 76 nV/rtHz over the corners against the
-  30 nV/rtHz stretch row (CI run on commit 4bb87b9). The summing stage's mirror and folding sources
-  dominate it.
+- Input noise at 10 kHz is 61.5 to 83.5 nV/rtHz over the corners against the
+  30 nV/rtHz stretch row (sign-off run on commit bff57dd). The summing stage's
+  mirror and folding sources dominate it, and the shorter top mirror raised it
+  from 75.6 nV/rtHz at ff_hot.

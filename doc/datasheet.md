@@ -113,8 +113,8 @@ testbench clocks in bursts of 0.7 us around each tester edge.
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/amarail.toml` in the CI run
-on commit 4bb87b9 (a clean clone, `make test`) and gives the worst of the five
+Every figure below comes from `signoff run signoff/amarail.toml` on commit
+bff57dd, which ended in SIGNOFF PASS, and gives the worst of the five
 corners. Source says what was
 simulated: the transistors with the input stage extracted from its layout and
 the other four blocks as schematics with estimated wire loads, the Python
@@ -126,24 +126,24 @@ gates nothing.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| ugf_flat_low | at least 0.8 | 0.960 (ff_hot) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | met |
-| ugf_flat_high | at most 1.2 | 1.081 (ff_hot) | as above, greatest | transistors | met |
-| dc_gain | at least 75 dB | 90.5 dB (ff_hot) | open loop, OUT at mid-supply | transistors | met |
-| loop_ugf | at least 4 MHz | 4.95 MHz (ff_hot) | unity-gain follower, stated load, lowest over 0.3 V to VDDA-0.3 V in 0.1 V steps | transistors | met |
-| loop_pm | at least 55 deg | 57.8 deg (ff_hot) | as above | transistors | met |
-| thd | at most -66 dB | -71.0 dB (ff_hot) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
-| offset_mid | 3 sigma at most 7.5 mV | 4.12 mV | mid-rail, tt | transistors | met |
-| offset_shift | 3 sigma at most 12 mV | 3.90 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
-| supply_current | at most 400 uA | 373.0 uA | normal mode, tt, VDDA current less what OUT sources into the load, largest over 0.3 V to VDDA-0.3 V (at 2.17 V) | transistors | met |
+| ugf_flat_low | at least 0.8 | 0.983 (ss_cold) | open-loop UGF over input CM 0.1 V to VDDA-0.1 V, least, relative to mid-rail | transistors | met |
+| ugf_flat_high | at most 1.2 | 1.104 (ff_hot) | as above, greatest | transistors | met |
+| dc_gain | at least 75 dB | 86.5 dB (ff_hot) | open loop, OUT at mid-supply | transistors | met |
+| loop_ugf | at least 4 MHz | 5.25 MHz (ff_hot) | unity-gain follower, stated load, lowest over 0.3 V to VDDA-0.3 V in 0.1 V steps | transistors | met |
+| loop_pm | at least 55 deg | 62.0 deg (ff_hot) | as above | transistors | met |
+| thd | at most -66 dB | -74.7 dB (ff_hot) | follower, 10 kHz, 2.6 Vpp at mid-supply | transistors | met |
+| offset_mid | 3 sigma at most 7.5 mV | 4.89 mV | mid-rail, tt | transistors | met |
+| offset_shift | 3 sigma at most 12 mV | 4.36 mV | offset at VDDA-0.3 V less offset at 0.3 V, tt | transistors | met |
+| supply_current | at most 400 uA | 378.1 uA | normal mode, tt, VDDA current less what OUT sources into the load, largest over 0.3 V to VDDA-0.3 V (at 2.17 V) | transistors | met |
 | ladder_off | at most 100 nA | 1.76 nA (ff_hot) | ladder current in normal mode | transistors | met |
-| noise_density (stretch) | at most 30 nV/rtHz | 75.6 nV/rtHz (ff_hot), 55.2 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
-| dynamic_range (stretch) | at least 100 dB | 88.2 dB (ff_hot), 92.3 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
+| noise_density (stretch) | at most 30 nV/rtHz | 83.5 nV/rtHz (ff_hot), 61.5 at best | input-referred at 10 kHz, .noise | transistors | unmet, printed |
+| dynamic_range (stretch) | at least 100 dB | 91.2 dB (ff_hot), 93.6 at best | follower, full-scale 1 kHz sine against noise and distortion in 20 Hz to 20 kHz | model | unmet, printed |
 | follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
-| step_overshoot | at most 20% | 15.0% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| startup | at most 20 us | 6.09 us (ss_cold) | follower settled to 10 mV after VDDA power-up | transistors | met |
-| test_scan | at most 1 mV | 0.018 mV (ff_hot) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
-| model_thd | at most 3 dB | 0.42 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
+| step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
+| startup | at most 20 us | 7.35 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
 | flow_drc | 0 | 0 | detailed-route DRC | routed sequencer | met |
@@ -155,28 +155,40 @@ Rows of our own guard the design's own mechanisms:
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
-| openloop_out_centred | at most 100 mV | 0.14 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | met |
-| tail_balance | within 150 mV | 1.7 mV (sf) | common mode where IN = IP, less VDDA/2 | transistors | met |
-| tscan_deselected_tail | at most 2 uA | 0.026 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
+| openloop_out_centred | at most 100 mV | 0.03 mV (ff_hot) | OUT against mid-supply over the open-loop sweep | transistors | met |
+| tail_balance | within 150 mV | 2.7 mV (sf) | common mode where IN = IP, less VDDA/2 | transistors | met |
+| tscan_deselected_tail | at most 2 uA | 0.008 uA (ff_hot) | deselected pair's tail at a judged N-only or P-only step | transistors and RTL | met |
 | tscan_selected_tail_low / _high | 32 to 48 uA | 39.6 to 42.9 uA | selected pair's tail at the same steps | transistors and RTL | met |
 | tscan_wrong_steps | 0 | 0 | reads where a wrong tap, bus or mode line is driven or the bus input is over 50 mV from its tap | transistors and RTL | met |
-| reset_inp_peak | at most 100 uA | 81.6 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
+| reset_inp_peak | at most 100 uA | 81.2 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
 | reset_inp_charge | at most 3 pC | 1.26 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
-| model_gm_flat_low / _high | 0.9 to 1.25 | 0.984 (ss_cold) to 1.120 (sf) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
+| model_gm_flat_low / _high | 0.9 to 1.25 | 0.987 (ss_cold) to 1.122 (ff_hot) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
 | gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
+| loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
+| loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
+| openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
 
 Further figures from the same run, printed by the benches and judged by no
 row:
 
 | Figure | Value | Conditions | Source |
 |---|---|---|---|
-| Open-loop UGF at mid-rail | 5.20 to 5.59 MHz | open-loop bench | transistors |
-| Slew current, rising and falling | 60 to 66 uA and 16 to 18 uA | follower step, 2 V | transistors, through the model bench |
+| Open-loop UGF at mid-rail | 5.37 to 5.70 MHz | open-loop bench | transistors |
+| Follower loop UGF at 0.1 V and VDDA-0.1 V | 4.40 and 4.03 MHz (ff_hot) | loop bench | transistors |
+| Slew current, rising and falling | 60 to 67 uA and 16 to 17 uA | follower step, 2 V | transistors, through the model bench |
 | Square-law fit of the pairs | measured gm falls to 0.90 of the square law's inside the crossover | gm bench, CI run on commit e7aa55f | transistors |
 
 The falling slew current was 34 to 38 uA in the CI run on commit e7aa55f,
 before the steering mends. Its fall has not been traced yet, and no row
 judges it.
+
+The loop gain at 10 Hz with the input at VDDA-0.1 V is 60.03 dB at ff_hot
+against 60 dB, the thinnest margin of any row. There the output PMOS sources
+253 uA with 0.1 V across it, in triode, the class-AB PMOS is off, and the
+class-AB NMOS carries the whole output branch with 2.17 V across it. Its
+substrate current loads the gain node GP, which then sees about 27 MOhm
+(design failures, "Follower loop gain at VDDA-0.1 V at ff_hot"). At the other
+corners this gain is at least 81 dB.
 
 The model's long records come from `python3 model/long_runs.py --from` the
 folder of the CI run on commit e7aa55f, before the steering mends, which reads
@@ -195,28 +207,54 @@ holds them, and these are their worst corners, all from the model:
 ## Supply budget
 
 The idd bench holds the follower at 0.3 V, at mid-supply and at VDDA-0.3 V
-and reads the VDDA current of each branch (tt, CI run on commit 4bb87b9,
-input stage extracted). The input stage's share is what is left after the
+and reads the VDDA current of each branch (tt, `signoff sim` of the idd bench
+on commit 1494d9e, input stage extracted). The input stage's share is what is left after the
 other blocks, because extraction renames its devices. Its split below comes
 from the schematic's operating points in the open-loop deck (tt, scratch
 run), which agree with that remainder to 0.1 uA.
 
 | Branch | 0.3 V | mid-supply | 3.0 V |
 |---|---|---|---|
-| Bias (unit, cascode and VSW references) | 23.3 uA | 23.3 uA | 23.3 uA |
+| Bias (unit, cascode and VSW references, the bottom sources' gate line) | 28.3 uA | 28.3 uA | 28.3 uA |
 | Square-root reference (M124, M121) | 10.0 uA | 10.0 uA | 10.0 uA |
 | Tails, Ib1 and Ib2 with their extra fingers | 85.6 uA | 85.4 uA | 84.7 uA |
 | Copy of IN at a quarter, with its keep-alive subtraction | 0.8 uA | 5.8 uA | 20.5 uA |
 | M123, the P tail copy | 36.4 uA | 9.8 uA | 0.2 uA |
-| Summing stage top sources | 42.8 uA | 79.3 uA | 119.5 uA |
+| Summing stage top sources | 43.4 uA | 79.9 uA | 120.2 uA |
 | Class-AB bias stacks | 20.1 uA | 20.1 uA | 20.1 uA |
-| Output pair, less what OUT sources into the load | 129.0 uA | 125.4 uA | 83.8 uA |
-| Total | 348.0 uA | 359.2 uA | 362.3 uA |
+| Output pair, less what OUT sources into the load | 127.9 uA | 124.8 uA | 83.2 uA |
+| Total | 352.5 uA | 364.2 uA | 367.3 uA |
 
-The total peaks between these points, at 373.0 uA with the input at 2.17 V,
+The total peaks between these points, at 378.1 uA with the input at 2.17 V,
 where the N pair already carries most of its tail through the summing stage's
 top sources while the output pair still carries its quiescent current. The
 specification limits this figure to 400 uA at tt.
+
+## Summing-stage headroom
+
+Each stack of the folded-cascode summing stage must fit inside an output
+device's gate voltage: the top source xm2 and its cascode xm4 inside the
+output PMOS's VSG, which falls to 0.63 V at ff_hot when the output sinks at
+0.1 V, and the bottom source xm12 and its cascode xm10 inside the output
+NMOS's VGS, 0.61 V at ff_hot when the output sources at VDDA-0.1 V. The
+cascode reference diodes place the fold nodes so that both devices of a stack
+keep room, and the bottom sources run at half the unit's current density on
+a gate line of their own. `make headroom` reads every summing-stage device's
+VDS less the model's VDSS at every corner, over the open-loop common-mode
+sweep from 0.1 V to VDDA-0.1 V and in the follower at 0.1 V, mid-supply and
+VDDA-0.1 V (`runs/headroom/table.md`, transistors with the input stage
+extracted, made on the circuits of commit bff57dd). The least margins are:
+
+| Device | Role | Least margin | Where |
+|---|---|---|---|
+| xm1, xm2 | top mirror | 74 mV | ss_cold, open loop at 2.9 V |
+| xm3, xm4 | top cascodes | 62 mV (xm4) | ff_hot, follower at 0.1 V |
+| xm9, xm10 | bottom cascodes | 75 mV | ff_hot at 3.5 V |
+| xm11, xm12 | bottom sources | 68 mV | ss_cold, flat from 2.2 V to 2.9 V |
+| xm5 to xm8 | floating source and class-AB control | 0.98 V | ss_cold |
+
+Before these mends the least margins were 18.8 mV (xm4), 31 mV (xm9 and
+xm10) and 41.6 mV (xm11 and xm12).
 
 ## Gate voltages above the rating
 
@@ -228,7 +266,8 @@ transient from the normal-mode operating point: normal mode with the input at
 VSSA and at VDDA, and test mode at the low tap reading the input (P only) and
 at the high tap reading OUT (N only). It takes the largest of the
 gate-to-source, gate-to-drain and gate-to-bulk voltages of every hv device
-after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the CI run on commit 4bb87b9:
+after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the sign-off run on commit
+bff57dd:
 
 | Block | Type | Devices over 3.3 V | Devices | Largest gate voltage |
 |---|---|---|---|---|
@@ -236,9 +275,9 @@ after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the CI run on commit 4bb87b9:
 | test_mux | PMOS | 107 | 108 | 3.603 V |
 | input_stage (extracted) | NMOS | 10 | 74 | 3.600 V |
 | input_stage (extracted) | PMOS | 9 | 57 | 3.600 V |
-| output_stage | NMOS | 1 | 3 | 3.369 V |
-| output_stage | PMOS | 1 | 3 | 3.375 V |
-| summing_stage | NMOS and PMOS | 0 | 12 | 2.252 V |
+| output_stage | NMOS | 1 | 3 | 3.392 V |
+| output_stage | PMOS | 1 | 3 | 3.398 V |
+| summing_stage | NMOS and PMOS | 0 | 14 | 2.330 V |
 | bias | NMOS and PMOS | 0 | 12 | 1.941 V |
 
 The complement inverters' PMOS devices are LV devices on VDDD, which sees at
@@ -258,14 +297,21 @@ devices see up to 3.45 V (tt) and 3.47 V (fs), and at ff_hot the largest is
 
 ## Curves
 
-`doc/plot_curves.py` made these from the records of the same CI run (its
-`make curves` reads `build/signoff/amarail/spec`), and each plot names its
-bench in its corner.
+`doc/plot_curves.py` made these from the records of the same sign-off run
+(its `make curves` reads `build/signoff/amarail/spec`), and each plot names
+its bench in its corner.
 
 Open-loop UGF against input common mode at each corner (open-loop bench,
 transistors).
 
 ![UGF against common mode](ugf_vs_cm.png)
+
+Follower loop UGF and phase margin against the input from 0.1 V to
+VDDA-0.1 V at tt, ss_cold and ff_hot (loop bench, transistors). The rows
+judge 0.3 V to VDDA-0.3 V, where the output pair stays in saturation, and the
+margin at the two edges.
+
+![Loop UGF and phase margin against the input](loop_vs_cm.png)
 
 Open-loop gain and phase at mid-rail, tt (open-loop bench, transistors).
 
@@ -305,10 +351,13 @@ sequencer (`flow/run.sh`).
   the gain node through the floating source with about 60 degrees of lag,
   which flattens the UGF. The model takes one second pole from mid-rail, so it
   does not predict the UGF against common mode, and it is not used for it.
-- Dynamic range in 20 kHz is 88.7 to 92.5 dB on the model against the
-  100 dB stretch row. The input stage's 1/f noise sets it.
-- Input noise at 10 kHz is above the 30 nV/rtHz stretch row at every corner.
-  The summing stage's mirror and folding sources dominate it. ngspice's
+- Dynamic range in 20 kHz is 91.2 to 93.6 dB on the model against the
+  100 dB stretch row (sign-off run on commit bff57dd). The input stage's
+  1/f noise sets it.
+- Input noise at 10 kHz is 61.5 to 83.5 nV/rtHz, above the 30 nV/rtHz
+  stretch row at every corner (sign-off run on commit bff57dd). The summing
+  stage's mirror and folding sources dominate it, and the shorter top mirror
+  raised it from 75.6 nV/rtHz at ff_hot. ngspice's
   devices are silent in transient, so every noise figure here comes from
   .noise.
 - In test mode with all ten control lines high, a state the sequencer never

@@ -468,7 +468,9 @@ current density. Mends, each tried on scratch decks at ff_hot, ss_cold and tt:
   mirror branch's floating source left saturation at 0.1 V.
 - The output PMOS 1.25 and 1.5 times as wide, with its replica scaled to keep
   the quiescent current, raised GP and left xm4 below VDSAT at 0.1 V.
-The supply current rose by 5 uA, the new gate line.
+The supply current rose by 5 uA, the new gate line. With every mend the
+least margin of any summing-stage device is 62.2 mV, xm4 at ff_hot in the
+follower at 0.1 V (`make headroom` on the circuits of commit bff57dd).
 
 ## Follower loop gain at VDDA-0.1 V at ff_hot
 
@@ -485,4 +487,11 @@ stage). Attempts, each read at that point:
 3. The output PMOS 1.25 and 1.5 times as wide with its replica: 58.4 and
    58.7 dB, and xm4 left saturation at 0.1 V.
 The 180u/3u mirror with 120u/2u cascodes was taken for the phase margin and
-the offset as well.
+the offset as well, and gives 60.03 dB (loop, ff_hot, sign-off run on commit
+bff57dd). An AC current injected into GP with the loop opened at DC by a
+1 GH inductor (scratch deck, 3.5 V, ff_hot) showed why the lever is weak: GP
+sees 27 MOhm, and 88% of the current leaves through the bulk of xm8, the
+class-AB NMOS, which carries the whole output branch (40 uA) with 2.17 V
+across it. The slope of its substrate current, not the cascodes, sets the gain
+node's resistance there. xm8 and its twins at 60u/2u gained 0.6 dB for
+1.2 degrees of margin and were not taken.

@@ -32,11 +32,8 @@ while k le last + 4
   alter vin dc = level
   echo "input at $&level V"
 
-  * ngspice spreads a decade sweep's points evenly between its ends. This
-  * start, 20 MHz/20^(252/52), lies just below 10 Hz and puts the points above
-  * 1 MHz exactly where a 1 MHz to 20 MHz sweep has them, so the UGF and the
-  * margin interpolate as they would there.
-  ac dec 40 9.909197358632758 20meg
+  * from 10 Hz, for the loop gain at DC, to past the UGF (4 to 6 MHz)
+  ac dec 40 10 20meg
   let gain = -v(out)/v(inn)
   let mag = db(gain)
   let phase = 180 + cph(gain)*180/pi

@@ -183,18 +183,20 @@ not met yet and parts not built yet, which `make test` prints at its end.
 
 `.ci/run` installs make, Python's pytest, numpy, scipy and klayout where they
 are missing, checks that ngspice, Icarus, OpenROAD, Yosys, OpenSTA and signoff
-are on the machine, then runs `make test`: pytest (204 tests of the project's
+are on the machine, then runs `make test`: pytest (the tests of the project's
 own measurement code, the model, the flow reader and the sequencer bench's
-script), the GDS build and the rule check, the stock flow on the sequencer, the
-d_cosim image of the sequencer, `signoff run` on `signoff/amarail.toml` and on
-`signoff/input_stage.toml`, and a print of `signoff/pending`. On a clean clone
-of commit 4bb87b9 with an empty HOME on 8 cores it took 1004 s, and both
+script, and the headroom table's reader), the GDS build and the rule check,
+the stock flow on the sequencer, the d_cosim image of the sequencer,
+`signoff run` on `signoff/amarail.toml` and on `signoff/input_stage.toml`,
+and a print of `signoff/pending`. On a clean clone of commit 38dd892 with an
+empty HOME on 8 cores it took 774 s, pytest passed 226 tests, and both
 `signoff run signoff/amarail.toml` and `signoff run signoff/input_stage.toml`
 ended in SIGNOFF PASS. The slowest bench was the test scan with the sequencer
-in d_cosim (226 to 261 s a corner, ss_cold the longest), then the open-loop
-sweep (157 to 186 s a corner), which now seeds each point from its
-neighbour's operating point. The figures in this README and the datasheet
-come from that run.
+in d_cosim (219 to 265 s a corner, ss_cold the longest), then the open-loop
+sweep (95 to 118 s a corner). That run gave every figure of this README and
+the datasheet to the printed digits. Its loop figures differ from those of
+the sign-off run on commit bff57dd only in the fifth digit, because the loop
+bench's AC sweep now starts at exactly 10 Hz.
 
 ## Known limits
 

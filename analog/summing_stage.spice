@@ -18,8 +18,9 @@ xm4 GP VBPC DNP VDDA sg13_hv_pmos w=120u l=2u ng=12
 
 * floating current source, mirror branch
 * Same devices as the class-AB pair below, so both branches see the same
-* stack. xm6 carries the branch current here and xm5 is nearly off (34 uA and
-* 0.6 uA at tt), because VABP is set by the output branch's stack.
+* stack. xm6 carries most of the branch current here and xm5 little (31 uA
+* and 3.5 uA at tt, mid-supply), because VABP is set by the output branch's
+* stack.
 xm5 MB VABP MT VDDA sg13_hv_pmos w=60u l=1u ng=6
 xm6 MT VABN MB VSSA sg13_hv_nmos w=30u l=1u ng=6
 

@@ -318,8 +318,9 @@ specification and the kit's model cards unless a run is named.
        although its comment says it carries the copy current; below about
        0.45 V M126 stopped conducting and IP stepped by about 11%.
      - The divider's comment gives its current, and the floating source's
-       comment says that xm6 carries the mirror branch's current and xm5
-       0.6 uA (tt, scratch operating point). The limiter no longer steps,
+       comment says that xm6 carries most of the mirror branch's current and
+       xm5 little (31 uA and 3.5 uA at tt with the smaller top mirror,
+       scratch operating point at mid-supply). The limiter no longer steps,
        because M126 is an NMOS cascode that conducts at every common mode.
      - reading; openloop and thd
    * - RR-9

@@ -85,11 +85,6 @@ def test_ugf_record_bad_input_fails(tmp_path, text):
         plot_curves.read_ugf(write(tmp_path, text))
 
 
-def test_ugf_record_missing_file_fails(tmp_path):
-    with pytest.raises(plot_curves.RecordError):
-        plot_curves.read_ugf(tmp_path / "absent.txt")
-
-
 LOOP_RECORD = """# vin ugf_hz pm_deg gain10_db
 0.1 4.1893E+06 63.4087 74.3667
 0.2 4.94044E+06 63.0085 91.4195
@@ -114,6 +109,7 @@ def test_loop_record_bad_input_fails(tmp_path, text):
         plot_curves.read_loop(write(tmp_path, text))
 
 
-def test_loop_record_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("reader", [plot_curves.read_ugf, plot_curves.read_loop])
+def test_record_missing_file_fails(tmp_path, reader):
     with pytest.raises(plot_curves.RecordError):
-        plot_curves.read_loop(tmp_path / "absent.txt")
+        reader(tmp_path / "absent.txt")

@@ -111,7 +111,8 @@ points. The supply budget by branch is in `doc/datasheet.md`.
 The summing stage's devices keep at least 62 mV of VDS above the model's
 VDSS at every corner, over the open-loop common-mode sweep and in the
 follower at 0.1 V, mid-supply and VDDA-0.1 V (`make headroom`, recorded in
-`runs/headroom/table.md` on the circuits of commit bff57dd), where the tree
+`runs/headroom/table.md`, made again on commit 6bf2f79, whose circuits differ
+from bff57dd's only in a comment, with the same table), where the tree
 before had 18.8 mV. The follower's loop at the crossing of fast transistors
 with the passives at wcs (ff, 105 C, 3.6 V) has 4.34 MHz and 67.2 deg
 (`signoff sim crossings/amarail.toml loop --corner ff_res_wcs`, commit

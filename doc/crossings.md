@@ -33,4 +33,8 @@ output pair is now twice as wide, which raises the output pole, and the
 Miller capacitors are 27 um square, which brings the crossing to 4.06 MHz
 and leaves 57.6 degrees at ff_hot. The three trials that led there are in the
 design failures under "Loop UGF at ff with the passives at wcs". The table
-above comes from `make crossings` on commit e7aa55f.
+above comes from `make crossings` on commit e7aa55f, before the steering
+mends and the summing stage's mends, and is stale for the present circuit.
+Only the loop at ff_res_wcs was run again, on commit bff57dd
+(`signoff sim crossings/amarail.toml loop --corner ff_res_wcs`): 4.34 MHz and
+67.2 degrees, with 60.03 dB of loop gain at 10 Hz at VDDA-0.1 V.

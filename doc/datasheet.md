@@ -243,7 +243,8 @@ a gate line of their own. `make headroom` reads every summing-stage device's
 VDS less the model's VDSS at every corner, over the open-loop common-mode
 sweep from 0.1 V to VDDA-0.1 V and in the follower at 0.1 V, mid-supply and
 VDDA-0.1 V (`runs/headroom/table.md`, transistors with the input stage
-extracted, made on the circuits of commit bff57dd). The least margins are:
+extracted, made on commit bff57dd and again, with the same table, on commit
+6bf2f79, which changed only a comment). The least margins are:
 
 | Device | Role | Least margin | Where |
 |---|---|---|---|

@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/amarail.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all table test pytest gds rules signoff crossings offset300 headroom sequencer flow model-long curves
+.PHONY: all table test pytest gds rules signoff crossings offset300 headroom testmode sequencer flow model-long curves
 
 all: table
 
@@ -84,6 +84,20 @@ headroom: gds
 		grep "^$$1 $$0:" build/headroom/$$0.$$1.txt || echo "$$1 $$0: failed, see build/headroom/$$0.$$1.txt"; \
 		exit $$status'
 	python3 benches/headroom_table.py table build/headroom runs/headroom --corners "$(HEADROOM_CORNERS)"
+
+# Outside CI, with what each run printed kept in runs/testmode. signoff lists
+# at most 30 figures, so the deck's own lines follow from its log.
+TESTMODE_CORNERS = tt ss_cold ff_hot sf fs
+
+testmode: gds
+	@mkdir -p build/testmode runs/testmode
+	@printf '%s\n' $(TESTMODE_CORNERS) | xargs -n 1 -P 3 sh -c \
+		'rm -rf build/testmode/$$0; \
+		signoff sim crossings/amarail.toml testmode_idd --corner $$0 --out build/testmode/$$0 \
+			> runs/testmode/$$0.txt 2>&1; status=$$?; \
+		grep -h "^testmode_" build/testmode/$$0/spec/testmode_idd/$$0/run.log >> runs/testmode/$$0.txt; \
+		grep "^testmode_idd $$0:" runs/testmode/$$0.txt || echo "testmode_idd $$0: failed, see runs/testmode/$$0.txt"; \
+		exit $$status'
 
 # Outside CI; the results are kept in runs/model
 model-long: gds

@@ -26,6 +26,16 @@ xm5 NS NS VSSA VSSA sg13_hv_nmos w=6u l=0.6u ng=1
 xm6 IABN IABN NS VSSA sg13_hv_nmos w=15u l=1u ng=3
 * IABN is VABN, joined in the top level
 
+* short-circuit clamps
+* With OUT shorted the loop drives GP to VSSA and the output PMOS sources
+* 34 mA at ff, -40 C, 3.6 V. xcl1 follows VABN, two NMOS VGS up, and holds
+* GP about one VGS above VSSA against the summing stage's 40 uA pull-down,
+* which leaves 25 mA there. GP never comes within a volt of that floor in
+* normal operation, so the clamp is reverse biased and loads no gain node.
+* xcl2 holds GN below VABP the same way.
+xcl1 VDDA VABN GP VSSA sg13_hv_nmos w=5u l=1u ng=1
+xcl2 VSSA VABP GN VDDA sg13_hv_pmos w=10u l=1u ng=1
+
 * wire loads
 xcw1 GP VSSA cparasitic c=30f
 xcw2 GN VSSA cparasitic c=30f

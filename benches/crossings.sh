@@ -6,8 +6,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p runs/crossings
 
-CASES=("ss_cold" "ss_cold --at vdd=3.6" "ff_hot --at vdd=3.0" "ss_res_bcs" "ff_res_wcs")
-BENCHES=(balance loop startup idd tscan)
+CASES=("ss_cold" "ss_cold --at vdd=3.6" "ff_hot --at vdd=3.0" "ss_res_bcs" "ff_res_wcs" "ff_cold")
+BENCHES=(balance loop startup idd tscan short)
 
 run() {
 	local case=$1 bench=$2

@@ -13,9 +13,39 @@ vinj inn out dc 0 ac 1
 .control
 set num_threads=1
 let last = floor((supply - 0.6)/0.1 + 0.5)
+let middle = floor((supply/2 - 0.1)/0.1 + 0.5)
 set ugfmin = 1e12
 set pmmin = 1e3
 echo "# vin ugf_hz pm_deg gain10_db" > loop_cm.txt
+
+* We seed every point's operating point with its neighbour's solution,
+* because from zero every point takes gmin stepping. A .nodeset is released
+* after the first converged Newton pass, so each solution is still the
+* circuit's own.
+
+* point deck, run.sp without this control block
+shell cp run.sp point.sp
+shell sed -i '"/^\.control/,/^\.endc/c .include nodeset.sp"' point.sp
+
+* Seed at mid-rail. This operating point takes gmin stepping (the one
+* instance in the log), but it only seeds the first point.
+op
+wrnodev solution.ic
+remcirc
+destroy all
+
+* walk order, mid-rail down to 0.1 V, then up from mid-rail
+let index = middle
+set order = ( )
+while index ge 0
+  set order = ( $order "$&index" )
+  let index = index - 1
+end
+let index = middle + 1
+while index le last + 4
+  set order = ( $order "$&index" )
+  let index = index + 1
+end
 
 * Points 2 to last+2 are 0.3 V to VDDA-0.3 V, the range of ugf_mhz and
 * pm_deg, with the last one placed exactly at VDDA-0.3 V. Two more points on
@@ -23,14 +53,27 @@ echo "# vin ugf_hz pm_deg gain10_db" > loop_cm.txt
 * saturation, so the loop gain and the UGF are least at those two edges. The
 * margin dips instead in the crossover of the input pairs, which the 0.1 V
 * grid covers.
-let k = 0
-while k le last + 4
+foreach step $order
+  let k = $step
   let level = 0.3 + (k - 2)*0.1
   if k ge last + 2
     let level = supply - 0.3 + (k - last - 2)*0.1
   end
+
+  * upper half from the mid-rail solution
+  if k eq middle + 1
+    shell cp midrail.ic solution.ic
+  end
+
+  shell sed -n '"s/^\.ic /.nodeset /w nodeset.sp"' solution.ic
+  source point.sp
   alter vin dc = level
   echo "input at $&level V"
+  op
+  wrnodev solution.ic
+  if k eq middle
+    shell cp solution.ic midrail.ic
+  end
 
   * from 10 Hz, for the loop gain at DC, to past the UGF (4 to 6 MHz)
   ac dec 40 10 20meg
@@ -60,9 +103,12 @@ while k le last + 4
       set pmvin = "$&level"
     end
   end
+  remcirc
   destroy all
-  let k = k + 1
 end
+
+* rows back in input order
+shell LC_ALL=C sort -g -o loop_cm.txt loop_cm.txt
 
 let ugf_mhz = $ugfmin/1e6
 echo "ugf_mhz = $&ugf_mhz"

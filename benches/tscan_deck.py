@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out benches/tscan.sp, the test-mode scan deck, from the tester timing below."""
 
+import math
 from pathlib import Path
 
 # sequencer outputs in the order of the d_cosim output vector
@@ -13,16 +14,30 @@ HEADROOM = {("nonly", 0), ("ponly", 2)}   # stepped through, not judged
 CLOCK_PERIOD = 20e-9
 CLOCK_PHASE = 5e-9      # tester edges fall between clock edges
 PIN_EDGE = 1e-9         # tester edges
-BURST_LEAD = 0.1e-6
-BURST_LENGTH = 0.6e-6
-RESET_RELEASE = 0.5e-6
-CODE_START = 2e-6
+RESET_RELEASE = 0.1e-6
+CODE_START = 0.4e-6
 ENTRY = 0.4e-6          # synchronisers, code filter and the PIN_OFF lead
-PHASE = 5e-6            # one step, long enough for a bus reading to settle
-STROBE_HIGH = 0.3e-6
+STROBE_HIGH = 0.04e-6
 READ_BEFORE = 0.1e-6
 BIT_SKEW = 3e-9         # TEST bits of one change move apart, as on a tester
 TAP_TOLERANCE = 0.05
+
+# Every step stays 5 us long. The bus readings settle within 3 us at most
+# steps, but 2.5 us into a judged step the amplifier's own offset is still up
+# to 4 uV and the selected tail up to 32 nA away from its value at 5 us. meas
+# keeps seven digits, which rounds bus_in and bus_out to 1 uV, so a drift of
+# own_v also reaches bus_err_mv.
+PHASE = 5e-6
+
+# Rising clock edges the sequencer needs after each tester edge: two through
+# the reset synchroniser, nine for a code change while running (synchroniser,
+# code filter, EXIT, ENTER and their waits), five for a strobe and three to
+# clear its synchroniser. RST_N falling resets it without a clock. The three
+# spare edges also keep eight clocked cycles from one STROBE to the next, the
+# least that the datasheet allows.
+EDGES_NEEDED = {("rst_n", 1): 2, ("test1", 0): 9, ("test1", 1): 9,
+                ("test0", 0): 9, ("test0", 1): 9, ("strobe", 1): 5, ("strobe", 0): 3}
+SPARE_EDGES = 3
 
 FOLD = [f"n.x1.xsum.xm{number}.nsg13_hv_{kind}" for number, kind in
         [(1, "pmos"), (2, "pmos"), (3, "pmos"), (4, "pmos"),
@@ -55,32 +70,30 @@ def schedule():
 
 
 def bursts(edges):
-    """Clock bursts around every tester edge.
+    """Clock bursts after every tester edge.
 
     A free-running clock costs about 25 timesteps a cycle for nothing, because
     no device couples CLK to the analog blocks, and it would take the scan to
-    about 20 minutes a corner. The tester therefore clocks only around its own
-    edges, which the sequencer allows: it is static and holds every step
-    with CLK stopped."""
-    starts = sorted({time for pin, points in edges.items() if pin != "rst_n"
-                     for time, level in points}
-                    | {time for time, level in edges["rst_n"] if level})
+    about 20 minutes a corner. The tester therefore clocks only after its own
+    edges, for as many cycles as the sequencer needs, which it allows: it is
+    static and holds every step with CLK stopped."""
+    spans = sorted((math.floor((time - CLOCK_PHASE) / CLOCK_PERIOD) + 1,
+                    EDGES_NEEDED[pin, level] + SPARE_EDGES)
+                   for pin, points in edges.items() for time, level in points
+                   if (pin, level) in EDGES_NEEDED)
     windows = []
-    for time in starts:
-        begin, end = time - BURST_LEAD, time + BURST_LENGTH
-        if windows and begin <= windows[-1][1]:
-            windows[-1][1] = max(windows[-1][1], end)
+    for first, count in spans:
+        if windows and first <= windows[-1][1]:
+            windows[-1][1] = max(windows[-1][1], first + count)
         else:
-            windows.append([begin, end])
+            windows.append([first, first + count])
     points = ["0 0"]
-    for begin, end in windows:
-        cycle = round(begin / CLOCK_PERIOD)
-        while cycle * CLOCK_PERIOD < end:
+    for first, end in windows:
+        for cycle in range(first, end):
             rise = cycle * CLOCK_PERIOD + CLOCK_PHASE
             fall = rise + CLOCK_PERIOD / 2
             points += [f"{us(rise)} 0", f"{us(rise + PIN_EDGE)} {{vddd}}",
                        f"{us(fall)} {{vddd}}", f"{us(fall + PIN_EDGE)} 0"]
-            cycle += 1
     lines = ["vclk clk_src 0 pwl("]
     for index in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[index:index + 8]))

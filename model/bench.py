@@ -60,6 +60,8 @@ def main():
             "fold_delay_p_ns": amp.fold_delay_p * 1e9,
             "slew_rise_ua": amp.slew_rise * 1e6,
             "slew_fall_ua": amp.slew_fall * 1e6,
+            "slew_rise_v_us": amp.slew_rise / amp.miller * 1e-6,
+            "slew_fall_v_us": amp.slew_fall / amp.miller * 1e-6,
             "vos_n_uv": amp.vos_n * 1e6,
             "vos_p_uv": amp.vos_p * 1e6,
             "en_10k_nv": en_10k * 1e9,

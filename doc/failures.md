@@ -495,3 +495,66 @@ class-AB NMOS, which carries the whole output branch (40 uA) with 2.17 V
 across it. The slope of its substrate current, not the cascodes, sets the gain
 node's resistance there. xm8 and its twins at 60u/2u gained 0.6 dB for
 1.2 degrees of margin and were not taken.
+
+## Output current into a short at ff, -40 C, 3.6 V
+
+With OUT shorted to VSSA the loop drives GP to VSSA, and with OUT shorted to
+VDDA it drives GN to VDDA, so the output pair conducts with the whole supply
+on its gates. The short bench (a follower with OUT held at one rail by a 0 V
+source and the input at the other) read 21.6 mA sourced and 20.7 mA sunk at
+tt and 25.8 and 22.1 mA at ff_hot, but 34.2 and 32.0 mA with fast devices at
+-40 C and 3.6 V (short, crossing ff_cold, on commit 1b05711), over the 30 mA
+row of our own. Three ways of limiting it were tried, each judged by the
+short at that crossing and by the follower's loop gain at 10 Hz at VDDA-0.1 V
+at ff_hot (60.03 dB before, scratch decks from those runs):
+1. A 1/200 replica of the output PMOS into an rppd of about 5 kOhm, whose
+   voltage turns on an NMOS that lifts GP through a 1:10 PMOS mirror (and
+   the same for the NMOS). It limited at 26.0 and 24.5 mA, but the loop gain
+   fell to 59.90 dB. In normal operation the replica still puts about 14 mV
+   on the resistor, and the sense NMOS's subthreshold slope feeds GP back
+   into GP through the mirror, which loads the gain node. Without the mirror
+   device the gain came back to 60.02 dB.
+2. The replica's current compared with a copy of the class-AB stack's
+   finger current, so that the mirror's gate is pinned at VDDA until the
+   trip. The loop gain stayed at 60.02 dB and the limit was 24.5 and
+   25.8 mA, but a 50 mV kick on the shorted OUT grew into a 2.5 MHz
+   oscillation (22.1 to 27.1 mA after 2 us): the limit loop closes through
+   GP and the fold node behind it, with the Miller capacitor there now tied
+   to a fixed OUT.
+3. Clamps in the class-AB control: an NMOS follower from VABN holds GP about
+   one VGS above VSSA against the summing stage's 40 uA pull-down, and a PMOS
+   follower from VABP holds GN below VDDA. They form no loop, and in normal
+   operation they are reverse biased by more than a volt. This was taken:
+   25.1 mA sourced and 26.6 mA sunk at the crossing, steady after the same
+   kick, with the loop gain at 60.03 dB. The short current at the sign-off
+   corners fell to 10.3 to 20.7 mA sourced and 12.7 to 19.8 mA sunk.
+The clamp's floor tracks the NMOS threshold, which is highest when cold, so
+the limit is tightest where the devices are strongest.
+
+## Falling slew a quarter of the rising
+
+A 2 V follower step at tt slews at 28.55 V/us rising and 7.21 V/us falling
+(model, tt, on this circuit; the model bench takes the rate between 20% and
+80% of the step). Before M126 became an NMOS cascode the falling rate was
+15.17 V/us (design review, section "Review of the steering at its edges").
+On a falling step INN follows OUT, so the N tail node follows OUT down and
+the current switch takes the N tail away as OUT passes the crossover. The P
+tail is set only through the quarter-scale square-root chain, which lags by
+about 100 ns. A probe of the tails by KCL at the fold nodes (scratch copy of
+the model's follower deck, tt) shows IN + IP falling from 40 uA to 5.7 uA
+about 150 ns into the step, while the P tail is still 0.6 uA, and IP
+reaching 26 uA only after 300 ns. The Miller capacitors then discharge with
+what little tail current there is.
+
+This is stated and not mended here. A slew boost is planned after the
+trimmed variant, with a goal of 14 V/us falling at tt, no quiescent current
+added, and the limiter's DC accuracy kept. Two ways are known not to work:
+- Going back to the PMOS M126 is no fix. It restored the falling slew only by
+  leaking Ib2 into the P tail, which is the DC error of the limiter that the
+  NMOS cascode removed.
+- The P tail's own level is no trigger. In the falling step the P tail node
+  bottoms at 1.319 V at tt and 1.348 V at ff_hot, which is its DC level with
+  a 0.27 V and a 0.40 V input (design review, same section), so a boost
+  triggered there would also act at a 0.3 V DC input, and it would sit near
+  0 V in NONLY mode and at power-up. The trigger must be something that only
+  a large step has, such as the N pair's full imbalance.

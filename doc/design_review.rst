@@ -6,8 +6,8 @@ by working concrete cases through it by hand. A second reading of the plan
 added two cases on the pair override and the test scan, and a reading of the
 first cut (netlists, benches, records at five corners and a CI log) added the
 CR cases, and a reading of the amplifier with its model, logic and drawn input
-stage added the RR cases, of which RR-1 to RR-4, RR-6, RR-9, RR-10, RR-18,
-RR-19 and RR-21 are entered here. The table keeps every finding with its failing case, severity, fix,
+stage added the RR cases, of which RR-1 to RR-6, RR-9, RR-10 and RR-14 to
+RR-22 are entered here. The table keeps every finding with its failing case, severity, fix,
 and the bench or run that now covers it. Figures in the failing cases are hand estimates from the process
 specification and the kit's model cards unless a run is named.
 
@@ -332,3 +332,87 @@ specification and the kit's model cards unless a run is named.
        load, over a slow ramp from 0.3 V to VDDA-0.3 V, with the load
        current and the input at the peak printed beside it.
      - idd over the common mode
+   * - RR-5
+     - minor
+     - With OUT shorted to either rail the output sourced 25.8 mA and sank
+       22.1 mA at ff_hot (short bench on commit 1b05711), with no row and no
+       figure in the datasheet.
+     - The short bench holds OUT at each rail through a 0 V source with the
+       follower's input at the other rail, and the rows short_source and
+       short_sink hold each current to 30 mA. Clamps in the class-AB control
+       (RR-22) bring ff_hot to 20.7 mA sourced and 19.8 mA sunk (sign-off run on commit c564481).
+     - short_source and short_sink at every corner
+   * - RR-22
+     - major
+     - The short-circuit current is largest with fast devices when cold at
+       3.6 V, a case that no CI corner reaches: 34.2 mA sourced and 32.0 mA
+       sunk (short bench at ff, -40 C, 3.6 V on commit 1b05711, before the
+       clamps).
+     - An NMOS follower from VABN holds GP about one VGS above VSSA, and a
+       PMOS follower from VABP holds GN as far below VDDA. They form no loop
+       and are reverse biased in normal operation. Two limits with a sensing
+       replica were tried first: one loaded the gain node (loop gain at
+       VDDA-0.1 V 59.90 dB at ff_hot), the other oscillated in the short
+       (design failures, "Output current into a short at ff, -40 C, 3.6 V").
+       The crossing ff_cold of `make crossings` reads 25.1 mA sourced and 26.6 mA sunk (commit c564481).
+     - the short bench at ff_cold in the crossings run
+   * - RR-14
+     - major
+     - A 2 V falling follower step slews at a quarter of the rising rate
+       (7.39 against 28.25 V/us at tt in a large-step probe on commit
+       2506b8c), because the current switch takes the
+       N tail away as OUT passes the crossover while the P tail follows only
+       through the quarter-scale square-root chain, about 100 ns late; IN + IP
+       dips to about 5.5 uA.
+     - Both rates are stated in the datasheet at every corner with this
+       mechanism (7.21 against 28.6 V/us at tt, 6.87 to 7.69 V/us falling over the corners, sign-off run on commit c564481), and the design failures keep the cause with a
+       tail probe of this circuit. The slew boost, with a goal of 14 V/us
+       falling at tt, follows the trimmed variant.
+     - the model bench's slew_rise_v_us and slew_fall_v_us at every corner
+   * - RR-20
+     - major
+     - A boost triggered by the P tail's own level cannot tell a step from
+       DC: the tail node bottoms in the falling step at 1.319 V at tt and
+       1.348 V at ff_hot (probe on commit 2506b8c), its DC level at a 0.27 V
+       and 0.40 V input, and it
+       sits near 0 V in NONLY mode and at power-up.
+     - No boost is built yet. The design failures record this and the PMOS
+       M126 (which restored the slew only by leaking Ib2 into the P tail) as
+       ways that do not work, and the goal is absolute: 14 V/us falling at
+       tt, with IP at 0.1 V and 0.3 V held within 0.5 uA and the trigger
+       gated off in the test modes.
+     - the model bench's slew; the tail currents at 0.1 V and 0.3 V, when the
+       boost is built
+   * - RR-15
+     - minor
+     - Clean-clone CI took 29.9 minutes on another machine beside other
+       work. The loop bench solved 28 or more fresh operating points a corner
+       by gmin stepping, the test scan clocked 35 to 50 cycles around every
+       tester edge, and the step bench waited 20 us before its first step.
+     - The loop bench seeds each point from its neighbour's solution as the
+       open-loop bench does (only the mid-rail seed takes gmin stepping); the
+       test scan clocks only the edges the sequencer needs after each tester
+       edge, plus spares; the step bench steps after 1 us and reads each step
+       for 3 us, settled to under 1 uV. Each planted fault runs the shortest
+       bench that catches it. The README records the clean-clone
+       CI time and the slowest bench.
+     - the README's recorded CI time
+   * - RR-16
+     - minor
+     - signoff/pending was empty while the trimmed-offset variant was not
+       built, so the printed list of what is missing left it out.
+     - A row of our own, trimmed_offset_variant, with no colon in its key,
+       stands on the list until the variant's rows replace it.
+     - CI's printed pending list
+   * - RR-17
+     - minor
+     - The crossings, the 300-seed offset run and the model's long records
+       were made before the steering mends, and the test-mode supply current
+       (620 uA with all lines high) on the earlier input stage and level
+       shifters.
+     - Each run was made again on this circuit: the crossings
+       (six cases, every row met), the 300-seed offset run (5.13 mV at
+       mid-rail, 4.78 mV shift), the long model records and the supply
+       current in each held test-mode state (at most 519.4 uA, P only at the
+       mid tap, ff_hot), all on commit c564481.
+     - `make crossings`, `make offset300`, `make model-long`, `make testmode`

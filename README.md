@@ -31,7 +31,7 @@ and every bench of `signoff/amarail.toml` simulates its extracted netlist, with
 the other four blocks as schematics that carry estimated wire loads. The test
 scan runs the sequencer's RTL in ngspice through d_cosim, so the control lines
 come from the RTL through the real level shifters. Every figure below comes
-from `signoff run signoff/amarail.toml` on commit bff57dd, which has the
+from `signoff run signoff/amarail.toml` on commit c564481, which has the
 circuits and benches of this tree, over the five corners (tt, ss_cold,
 ff_hot, sf, fs), and gives the worst corner. The clean-clone CI run recorded
 under "Continuous integration" gave the same figures. Offsets are the mean
@@ -39,9 +39,10 @@ plus or minus 3 sigma of 50 fixed-seed mismatch samples at tt. The sign-off
 options carry no convergence aid. signoff's own table calls these figures "on
 the schematic", because four of the five blocks stay schematic. The table is
 the one in `doc/datasheet.md`, which adds the conditions of each row. Only
-SIGNOFF PASS signs a design off, and both configurations end in SIGNOFF PASS,
-with `signoff/pending` empty. The two stretch rows stay unmet and are printed
-as notes.
+SIGNOFF PASS signs a design off, and both configurations end in SIGNOFF PASS.
+`signoff/pending` holds one line of our own, the trimmed-offset variant of the
+specification, which is not built yet. The two stretch rows stay unmet and
+are printed as notes.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
@@ -60,7 +61,7 @@ as notes.
 | follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
 | step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| startup | at most 20 us | 7.35 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| startup | at most 20 us | 7.34 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
 | test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
 | model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
@@ -86,18 +87,24 @@ Rows of our own:
 | loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
+| short_source | at most 30 mA | 20.7 mA (ff_hot) | follower, OUT held at VSSA, input at VDDA | transistors | met |
+| short_sink | at most 30 mA | 19.8 mA (ff_hot) | follower, OUT held at VDDA, input at VSSA | transistors | met |
 
 The drawn input stage (223 x 198 um) passes its own configuration,
-`signoff/input_stage.toml`, with SIGNOFF PASS (run on commit 1494d9e): zero DRC
+`signoff/input_stage.toml`, with SIGNOFF PASS (run on commit c564481): zero DRC
 errors in the kit's deck, an LVS match with `analog/input_stage.spice`, the
 row tail_balance_drawn (2.7 mV at the worst corner, sf, on the extracted
 netlist), and the swapped-finger fault caught by LVS. The project's own check
 of LU.b and of the wide-metal spacing finds no violation on the same GDS. The
 other three planted faults are caught in the sign-off run: both Miller
-capacitors drawn 17 um instead of 27 um by loop_pm (17.0 to 28.8 deg at every
+capacitors drawn 17 um instead of 27 um by loop_pm (17.0 to 28.7 deg at every
 corner), the square-root reference sink at half size by model_gm_flat_high
 (1.58 to 1.63 at every corner), and the lost break-before-make gap by
-sequencer_bench (14 880 failures). The Miller capacitor's plate on GP, the
+sequencer_bench (14 880 failures). A fault reruns only the bench of its row
+at every corner, so each is aimed at a short bench: the loop bench, which
+measures the margin directly and now takes about 50 s a corner, for the
+Miller capacitors, the gm block run alone (not the whole model bench) for the
+square-root sink, and the sequencer's Icarus bench for the gap. The Miller capacitor's plate on GP, the
 fault planted before, reads 59.9 deg at ff_hot with the smaller top mirror
 and is no longer caught, so the slip was aimed afresh
 (`doc/failures.md`).
@@ -110,21 +117,26 @@ points. The supply budget by branch is in `doc/datasheet.md`.
 
 The summing stage's devices keep at least 62 mV of VDS above the model's
 VDSS at every corner, over the open-loop common-mode sweep and in the
-follower at 0.1 V, mid-supply and VDDA-0.1 V (`make headroom`, recorded in
-`runs/headroom/table.md`, made again on commit 6bf2f79, whose circuits differ
-from bff57dd's only in a comment, with the same table), where the tree
-before had 18.8 mV. The follower's loop at the crossing of fast transistors
-with the passives at wcs (ff, 105 C, 3.6 V) has 4.34 MHz and 67.2 deg
-(`signoff sim crossings/amarail.toml loop --corner ff_res_wcs`, commit
-bff57dd), against 4.13 MHz before.
+follower at 0.1 V, mid-supply and VDDA-0.1 V (`make headroom` on commit
+c564481, recorded in `runs/headroom/table.md`), where the tree before the
+summing stage's mends had 18.8 mV.
 
-Runs outside CI are recorded in `doc/crossings.md` (the crossings of slow and
-cold, fast and hot at low supply, and passives against transistors), in
-`runs/offset/tt_300.txt` (300 offset samples at tt) and in `runs/model/`
-(long model records). All three were made with the input stage, bias and
-level shifters before the steering mends (the earlier output pair too, for
-the offset run) and before the summing stage's mends of this tree, and have
-not been run again since.
+The other recorded runs outside CI were made again on commit c564481 too:
+- `make crossings` runs each block's shortest bench and the short bench at
+  six crossings of the specification's ranges, among them fast devices when
+  cold at 3.6 V and passives at wcs against fast transistors. Every block
+  works and all 102 rows are met (`doc/crossings.md`). Fast devices when
+  cold at 3.6 V give the largest short-circuit current, 25.1 mA sourced and
+  26.6 mA sunk, and the passives at wcs the least loop UGF, 4.34 MHz with
+  67.2 deg.
+- `make offset300` gives 5.13 mV at mid-rail and 4.78 mV for the shift, each
+  the larger of mean plus or minus 3 sigma over 300 samples at tt
+  (`runs/offset/tt_300.txt`), against 4.89 and 4.36 mV from the 50 samples
+  of CI.
+- `make model-long` gives the long model records at every corner
+  (`runs/model/summary.txt`), quoted in `doc/datasheet.md`.
+- `make testmode` reads the supply current in each state that the sequencer
+  holds in test mode (`runs/testmode/`), quoted in `doc/datasheet.md`.
 
 ## Pins and modes
 
@@ -147,7 +159,7 @@ takes the sequencer's ten control lines as VDDD-level inputs.
 | `benches/` | plain ngspice testbench decks, `headroom_table.py` that tabulates the headroom benches' records, `thd_fft.py` that measures the THD record, `gate_stress.py` that lists gate voltages, the sequencer's Icarus testbenches with `sequencer.sh`, `flow.sh` that reads the routed sequencer, and `crossings.sh` for the crossings |
 | `benches/tscan_deck.py` | types out `benches/tscan.sp`, the test scan with the sequencer in d_cosim (`tscan_sequencer.sv` wraps it in one input and one output vector) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `crossings/amarail.toml` | the sign-off configuration with two corners of passives against transistors and the headroom benches, used outside CI |
+| `crossings/amarail.toml` | the sign-off configuration with the crossing corners (passives against transistors, fast devices when cold at 3.6 V), the headroom benches and the test-mode supply bench, used outside CI |
 | `tests/` | pytest tests of the project's own measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_curves.py` | makes the datasheet's curves from the records of a sign-off run |
@@ -175,6 +187,7 @@ and the klayout module runs the model, the measurement scripts and their tests
     make offset300  # outside CI: 300 offset samples at tt
     make headroom   # outside CI: summing-stage margins at every corner, into runs/headroom
     make model-long # outside CI: long model records and spectra at every corner
+    make testmode   # outside CI: supply current in each test-mode state, into runs/testmode
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, the list of figures
@@ -196,7 +209,7 @@ ended in SIGNOFF PASS. The slowest bench was the test scan with the sequencer
 in d_cosim (219 to 265 s a corner, ss_cold the longest), then the open-loop
 sweep (95 to 118 s a corner). That run gave every figure of this README and
 the datasheet to the printed digits. Its loop figures differ from those of
-the sign-off run on commit bff57dd only in the fifth digit, because the loop
+the sign-off run on commit c564481 only in the fifth digit, because the loop
 bench's AC sweep now starts at exactly 10 Hz.
 
 ## Known limits
@@ -208,35 +221,50 @@ bench's AC sweep now starts at exactly 10 Hz.
   operating point at 0.1 V and 0.3 V (doc/failures.md). The open-loop bench
   seeds each point from its neighbour, so its figures do not depend on this.
 - The test scan runs the sequencer in ngspice through d_cosim. The tester's
-  clock runs at 50 MHz in bursts of 0.7 us around each of its own edges,
-  because with a free-running clock a 10 us slice of the scan took 180 s (near
-  half an hour for the whole scan at each corner), and no device couples CLK
-  to the analog blocks. The sequencer's outputs
+  clock runs at 50 MHz only after each of its own edges, for the cycles that
+  the sequencer needs to act on that edge and three more, because with a
+  free-running clock a 10 us slice of the scan took 180 s (near half an hour
+  for the whole scan at each corner), and no device couples CLK to the analog
+  blocks. The sequencer's outputs
   leave d_cosim 1 ns after the clock edge, because d_cosim cannot take back
   a rejected analog step (the design failures give both).
 - The model's gm, the signal current into the gain nodes, spans 0.99 to 1.12
   of its mid-rail value over the common mode, while the open-loop UGF spans
-  0.98 to 1.10 (both from the sign-off run on commit bff57dd). Near the UGF the P
+  0.98 to 1.10 (both from the sign-off run on commit c564481). Near the UGF the P
   pair's mirrored half arrives late through the floating source, which
   flattens the UGF (`model/README.md`). The model takes one second pole from
   mid-rail and is not used for the UGF against common mode.
 - Dynamic range in 20 kHz is 91.2 to 93.6 dB on the model against the 100 dB
-  stretch row (sign-off run on commit bff57dd), set by the input stage's 1/f
+  stretch row (sign-off run on commit c564481), set by the input stage's 1/f
   noise.
 - The follower's loop gain at 10 Hz with the input at VDDA-0.1 V is 60.03 dB
   at ff_hot against the 60 dB row of our own (sign-off run on commit
-  bff57dd). The output PMOS is in triode there, and the class-AB NMOS carries
+  c564481). The output PMOS is in triode there, and the class-AB NMOS carries
   the whole output branch with 2.17 V across it, so its substrate current
   loads the gain node. Three tries on the summing stage and the output pair
   moved it by at most 0.9 dB (`doc/failures.md`).
-- The level shifters are latches with no static current. With all ten lines
-  high, a state the sequencer never drives, VDDA drew 620 uA at tt and
-  628 uA at ff_hot, against 1.61 mA and 1.70 mA with the earlier shifters
-  (scratch copy of the idd bench with the lines stepped to VDDD, schematic,
-  before the steering mends); the ladder takes about 100 uA of it. A line that
-  is high when VDDD collapses stays latched until VDDD returns with the line
-  low. The specification limits the supply current in normal mode only.
+- The level shifters are latches with no static current, and VDDD carries
+  only leakage (at most 19 nA, ff_hot) in every state. In test mode VDDA
+  draws up to @TESTMODE@ in the states that the sequencer holds
+  (`make testmode`, `runs/testmode/`, @TESTMODE_RUN@), the largest with the P
+  pair alone at the mid tap. The ladder takes about 100 uA of that. A line
+  that is high when VDDD collapses stays latched until VDDD returns with the
+  line low. The specification limits the supply current in normal mode only.
+- The falling slew rate is a quarter of the rising one (7.21 against
+  28.6 V/us at tt, model bench, sign-off run on commit c564481), because on a
+  falling step the current switch takes the N tail away before the P tail
+  arrives through the square-root chain. No row judges it; a slew boost is
+  planned after the trimmed variant (`doc/failures.md`).
+- While the sequencer enters a test code, INP_INT is joined to neither the
+  pin nor a tap for two clock cycles (break before make), and in scratch
+  probes of the test-mode supply deck it dipped to about -0.46 V at tt and
+  -0.53 V at ss_cold in that time, where the switches' junctions begin to
+  conduct. It recovers when the tap gate closes, no row
+  judges it, and the multiplexer has not been changed for it.
+- The step bench's overshoot is good to about half a point of percentage:
+  with a 2.5 ns largest timestep instead of 5 ns it reads 8.09% instead of
+  8.66% at ff_hot (scratch run), against the 20% row.
 - Input noise at 10 kHz is 61.5 to 83.5 nV/rtHz over the corners against the
-  30 nV/rtHz stretch row (sign-off run on commit bff57dd). The summing stage's
+  30 nV/rtHz stretch row (sign-off run on commit c564481). The summing stage's
   mirror and folding sources dominate it, and the shorter top mirror raised it
   from 75.6 nV/rtHz at ff_hot.

@@ -109,20 +109,22 @@ The tester must observe these rules:
 | Settling before a TBUS reading | 5 us (the testbench's reading time) |
 
 CLK may be stopped between steps, because the sequencer is static. The
-testbench clocks in bursts of 0.7 us around each tester edge.
+testbench clocks only after each of its own edges, for the cycles that the
+sequencer needs to act on it and three more.
 
 ## Electrical characteristics
 
 Every figure below comes from `signoff run signoff/amarail.toml` on commit
-bff57dd, which ended in SIGNOFF PASS, and gives the worst of the five
+c564481, which ended in SIGNOFF PASS, and gives the worst of the five
 corners. Source says what was
 simulated: the transistors with the input stage extracted from its layout and
 the other four blocks as schematics with estimated wire loads, the Python
 model with its tables from those transistors at the same corner, the RTL in
 Icarus, or the routed sequencer. Offsets are the mean plus or minus 3 sigma
 of 50 fixed-seed mismatch samples at tt. Every binding row and every row of
-our own is met, `signoff/pending` is empty, and a stretch row is printed and
-gates nothing.
+our own is met, and a stretch row is printed and gates nothing.
+`signoff/pending` holds one line, the trimmed-offset variant, which is not
+built yet.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|
@@ -141,7 +143,7 @@ gates nothing.
 | follow_typical | at most 10 mV | 0.11 mV | follower tracking error over a 0.1 V to VDDA-0.1 V ramp, tt | transistors | met |
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
 | step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
-| startup | at most 20 us | 7.35 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
+| startup | at most 20 us | 7.34 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
 | test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
 | model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
@@ -167,6 +169,8 @@ Rows of our own guard the design's own mechanisms:
 | loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
+| short_source | at most 30 mA | 20.7 mA (ff_hot) | follower, OUT held at VSSA, input at VDDA | transistors | met |
+| short_sink | at most 30 mA | 19.8 mA (ff_hot) | follower, OUT held at VDDA, input at VSSA | transistors | met |
 
 Further figures from the same run, printed by the benches and judged by no
 row:
@@ -174,13 +178,61 @@ row:
 | Figure | Value | Conditions | Source |
 |---|---|---|---|
 | Open-loop UGF at mid-rail | 5.37 to 5.70 MHz | open-loop bench | transistors |
-| Follower loop UGF at 0.1 V and VDDA-0.1 V | 4.40 and 4.03 MHz (ff_hot) | loop bench | transistors |
-| Slew current, rising and falling | 60 to 67 uA and 16 to 17 uA | follower step, 2 V | transistors, through the model bench |
+| Follower loop UGF at 0.1 V and VDDA-0.1 V | 4.39 and 4.02 MHz (ff_hot) | loop bench | transistors |
 | Square-law fit of the pairs | measured gm falls to 0.90 of the square law's inside the crossover | gm bench, CI run on commit e7aa55f | transistors |
 
-The falling slew current was 34 to 38 uA in the CI run on commit e7aa55f,
-before the steering mends. Its fall has not been traced yet, and no row
-judges it.
+### Slew rate
+
+A 2 V step of the follower around mid-supply, with the stated load, slews at
+these rates between 20% and 80% of the step (model bench, transistors, the
+same run). The slew current is the rate times the Miller capacitance that the
+model derives at that corner.
+
+| Corner | Rising | Falling | Rising current | Falling current |
+|---|---|---|---|---|
+| tt | 28.6 V/us | 7.21 V/us | 64.6 uA | 16.3 uA |
+| ss_cold | 26.8 V/us | 6.87 V/us | 66.5 uA | 17.0 uA |
+| ff_hot | 29.5 V/us | 7.69 V/us | 60.4 uA | 15.8 uA |
+| sf | 28.5 V/us | 7.15 V/us | 64.5 uA | 16.2 uA |
+| fs | 28.6 V/us | 7.28 V/us | 64.7 uA | 16.5 uA |
+
+The falling rate is a quarter of the rising one. On a rising step the N
+tail takes the step at once. On a falling step INN follows OUT, so the N tail
+node follows OUT down and the current switch takes the N tail away as OUT
+passes the crossover, while the P tail is set only through the quarter-scale
+square-root chain, which lags by about 100 ns. For about 200 ns the two
+tails together carry only a few microamperes (5.7 uA at least at tt, a
+scratch probe of the tails at the fold nodes), and the Miller capacitors
+discharge with that. A slew boost for at least 14 V/us falling at tt is
+planned after the trimmed variant (design failures, "Falling slew a quarter
+of the rising").
+
+### Output short circuit
+
+The short bench holds OUT at one rail through a 0 V source with the
+follower's input at the other rail and reads the current that OUT sources or
+sinks, less what the load takes (short bench, transistors, the same run).
+
+| Corner | Sourced into VSSA | Sunk from VDDA |
+|---|---|---|
+| tt | 15.3 mA | 16.7 mA |
+| ss_cold | 10.3 mA | 12.7 mA |
+| ff_hot | 20.7 mA | 19.8 mA |
+| sf | 16.2 mA | 16.0 mA |
+| fs | 14.4 mA | 17.4 mA |
+
+Without a limit the loop drives GP to VSSA or GN to VDDA, and fast devices
+when cold at 3.6 V then carried 34.2 mA sourced and 32.0 mA sunk. Two clamps
+in the class-AB control bound the gate drive instead. An NMOS follower from
+VABN holds GP about one NMOS VGS above VSSA, and a PMOS follower from VABP
+holds GN as far below VDDA. They form no loop, and in normal operation GP and
+GN stay more than a volt from these levels, so the clamps are reverse biased.
+Their levels follow the thresholds, which are highest when cold, so the
+limit is tightest where the devices are strongest. When the amplifier
+saturates, open loop or with an input outside the follower's range, a clamp
+conducts the summing stage's pull on GP or GN, about 25 uA more supply current
+at tt with OUT at the low rail (see "Supply current in test mode"). The crossing with fast
+devices at -40 C and 3.6 V is run by `make crossings` (`doc/crossings.md`).
 
 The loop gain at 10 Hz with the input at VDDA-0.1 V is 60.03 dB at ff_hot
 against 60 dB, the thinnest margin of any row. There the output PMOS sources
@@ -190,19 +242,23 @@ substrate current loads the gain node GP, which then sees about 27 MOhm
 (design failures, "Follower loop gain at VDDA-0.1 V at ff_hot"). At the other
 corners this gain is at least 81 dB.
 
-The model's long records come from `python3 model/long_runs.py --from` the
-folder of the CI run on commit e7aa55f, before the steering mends, which reads
-the model bench's tables at each corner (`make model-long` runs fresh model
-benches instead). They were not made again for this tree. `runs/model/summary.txt`
-holds them, and these are their worst corners, all from the model:
+The model's long records come from `make model-long` on commit c564481,
+which runs a fresh model bench at each corner and then the long records from
+its tables (`runs/model/summary.txt`). These are their worst corners, all
+from the model:
 
 | Figure | Value (worst corner) | Conditions |
 |---|---|---|
-| Follower THD, 1 kHz, 2.6 Vpp | -89.7 dB (ff_hot) | last 100 of 101 periods |
-| Follower THD, 10 kHz, 2.6 Vpp | -72.5 dB (ff_hot) | as above |
-| Follower THD, 20 kHz, 2.6 Vpp | -66.4 dB (ff_hot) | as above |
-| Follower THD, 1 kHz, full scale (0.1 V to VDDA-0.1 V) | -89.3 dB (ff_hot) | as above |
-| Dynamic range in 20 Hz to 20 kHz | 88.7 dB (ff_hot) | full-scale 1 kHz sine, 1 s record, noise seed 1 |
+| Follower THD, 1 kHz, 2.6 Vpp | -94.2 dB (ff_hot) | last 100 of 101 periods |
+| Follower THD, 10 kHz, 2.6 Vpp | -75.0 dB (ff_hot) | as above |
+| Follower THD, 20 kHz, 2.6 Vpp | -69.0 dB (ff_hot) | as above |
+| Follower THD, 1 kHz, full scale (0.1 V to VDDA-0.1 V) | -92.9 dB (ff_hot) | as above |
+| Dynamic range in 20 Hz to 20 kHz | 91.2 dB (ff_hot) | full-scale 1 kHz sine, 1 s record, noise seed 1 |
+
+The offset over 300 fixed-seed samples at tt (`make offset300` on commit
+c564481, `runs/offset/tt_300.txt`) is 5.13 mV at mid-rail and 4.78 mV for
+the shift, each the larger of mean plus or minus 3 sigma, against 4.89 and
+4.36 mV from the 50 samples of the sign-off run.
 
 ## Supply budget
 
@@ -230,6 +286,42 @@ where the N pair already carries most of its tail through the summing stage's
 top sources while the output pair still carries its quiescent current. The
 specification limits this figure to 400 uA at tt.
 
+## Supply current in test mode
+
+`make testmode` holds each state that the sequencer keeps for longer than
+two clock cycles and reads the VDDA current less what OUT sources into the
+load, over the last microsecond of a 60 us hold (`benches/testmode_idd.sp`,
+transistors with the input stage extracted, commit c564481). The pins stand
+as in the test scan, INP at 0.1 V and INN at mid-supply through 1 kOhm, so in
+the first state the amplifier runs open loop with OUT at the low rail. The
+bus reading of the input and of the output at one tap differ by under 0.4 uA,
+and the table gives the larger, in uA.
+
+| State | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| all lines low, amplifier open loop | 258.5 | 255.8 | 261.5 | 258.8 | 258.2 |
+| N only, low tap | 378.7 | 359.7 | 392.9 | 378.1 | 378.4 |
+| N only, mid tap | 455.6 | 432.7 | 479.6 | 455.5 | 455.7 |
+| N only, high tap | 424.6 | 401.1 | 448.9 | 424.1 | 425.2 |
+| P only, low tap | 463.4 | 442.4 | 486.3 | 463.9 | 462.8 |
+| P only, mid tap | 493.9 | 469.3 | 519.4 | 493.9 | 494.0 |
+| P only, high tap | 407.6 | 387.1 | 431.6 | 407.0 | 408.3 |
+| both pairs, low tap | 451.8 | 430.4 | 473.3 | 452.1 | 451.5 |
+| both pairs, mid tap | 463.3 | 440.3 | 487.6 | 463.3 | 463.4 |
+| both pairs, high tap | 466.6 | 443.1 | 491.0 | 466.1 | 467.2 |
+
+The both-pairs states are the follower's normal-mode current at that input
+plus the ladder (3.3 V over 33.1 kOhm at tt), and the largest state is the P
+pair alone at the mid tap, 519.4 uA at ff_hot. When the amplifier saturates
+with OUT low (open loop in the first state, or the N pair alone at the low
+tap, a step that is stepped through and not judged), the short-circuit clamp
+that holds GN below VDDA takes the summing stage's current: the same deck
+read 233.1 uA at tt in the first state and 323.5 uA at ff_hot with the N
+pair alone at the low tap before the clamps. VDDD carries
+only leakage in every state, at most 18.6 nA at ff_hot, because the level
+shifters are latches with no static current. The earlier current-mode
+shifters drew 1.61 mA from VDDA with all ten lines high.
+
 ## Summing-stage headroom
 
 Each stack of the folded-cascode summing stage must fit inside an output
@@ -243,8 +335,8 @@ a gate line of their own. `make headroom` reads every summing-stage device's
 VDS less the model's VDSS at every corner, over the open-loop common-mode
 sweep from 0.1 V to VDDA-0.1 V and in the follower at 0.1 V, mid-supply and
 VDDA-0.1 V (`runs/headroom/table.md`, transistors with the input stage
-extracted, made on commit bff57dd and again, with the same table, on commit
-6bf2f79, which changed only a comment). The least margins are:
+extracted, made on commit c564481 with the short-circuit clamps, whose table
+is the same as on commit bff57dd before them). The least margins are:
 
 | Device | Role | Least margin | Where |
 |---|---|---|---|
@@ -268,18 +360,20 @@ VSSA and at VDDA, and test mode at the low tap reading the input (P only) and
 at the high tap reading OUT (N only). It takes the largest of the
 gate-to-source, gate-to-drain and gate-to-bulk voltages of every hv device
 after 15 us. At ff_hot (VDDA = 3.6 V, 105 C) in the sign-off run on commit
-bff57dd:
+c564481:
 
 | Block | Type | Devices over 3.3 V | Devices | Largest gate voltage |
 |---|---|---|---|---|
 | test_mux | NMOS | 130 | 142 | 3.600 V |
 | test_mux | PMOS | 107 | 108 | 3.603 V |
 | input_stage (extracted) | NMOS | 10 | 74 | 3.600 V |
-| input_stage (extracted) | PMOS | 9 | 57 | 3.600 V |
-| output_stage | NMOS | 1 | 3 | 3.392 V |
-| output_stage | PMOS | 1 | 3 | 3.398 V |
-| summing_stage | NMOS and PMOS | 0 | 14 | 2.330 V |
-| bias | NMOS and PMOS | 0 | 12 | 1.941 V |
+| input_stage (extracted) | PMOS | 7 | 57 | 3.600 V |
+| output_stage | NMOS | 0 | 4 | 3.006 V |
+| output_stage | PMOS | 0 | 4 | 2.978 V |
+| summing_stage | NMOS | 0 | 7 | 1.831 V |
+| summing_stage | PMOS | 0 | 7 | 2.057 V |
+| bias | NMOS | 0 | 6 | 1.941 V |
+| bias | PMOS | 0 | 6 | 1.800 V |
 
 The complement inverters' PMOS devices are LV devices on VDDD, which sees at
 most 1.32 V, and are not in the table. In the test multiplexer these are the
@@ -287,8 +381,9 @@ level-shifter latches and their output logic, the
 interlock gates, the tap, pin, feedback and bus switches and the ladder
 enables, whose gates swing from rail to rail. In the input stage they are the
 pair override switches, the tail switches, M122's copy, M126, and the input
-pair devices while the input sits at a rail. In the output stage they are the
-two output devices with OUT at a rail.
+pair devices while the input sits at a rail. The output pair saw 3.39 V and
+3.40 V with OUT at a rail before the short-circuit clamps, which now keep GP
+and GN a threshold away from the rails.
 
 Inner nodes of an off series stack float and can sit above VDDA or below VSSA
 after the control lines switch. The pin-request and tap-request gates of the
@@ -341,9 +436,9 @@ sequencer (`flow/run.sh`).
 
 ## Known limits
 
-- The open-loop bench seeds the operating point of each 50 mV step from its
-  neighbour's solution, starting from mid-rail, because ngspice starts every
-  analysis from zero. From a cold start the operating point is found at every
+- The open-loop and loop benches seed the operating point of each step from
+  its neighbour's solution, starting from mid-rail, because ngspice starts
+  every analysis from zero. From a cold start the operating point is found at every
   step of two grids 25 mV apart at ss_cold, with little margin (design
   failures, "Open-loop operating point at ss_cold, at its cause").
 - The model's gm is the signal current into the gain nodes at 10 kHz, which
@@ -353,17 +448,14 @@ sequencer (`flow/run.sh`).
   which flattens the UGF. The model takes one second pole from mid-rail, so it
   does not predict the UGF against common mode, and it is not used for it.
 - Dynamic range in 20 kHz is 91.2 to 93.6 dB on the model against the
-  100 dB stretch row (sign-off run on commit bff57dd). The input stage's
+  100 dB stretch row (sign-off run on commit c564481). The input stage's
   1/f noise sets it.
 - Input noise at 10 kHz is 61.5 to 83.5 nV/rtHz, above the 30 nV/rtHz
-  stretch row at every corner (sign-off run on commit bff57dd). The summing
+  stretch row at every corner (sign-off run on commit c564481). The summing
   stage's mirror and folding sources dominate it, and the shorter top mirror
   raised it from 75.6 nV/rtHz at ff_hot. ngspice's
   devices are silent in transient, so every noise figure here comes from
   .noise.
-- In test mode with all ten control lines high, a state the sequencer never
-  drives, VDDA drew 620 uA at tt and 628 uA at ff_hot, of which the ladder
-  takes about 100 uA and the level shifters nothing (scratch copy of the idd
-  bench with the lines stepped to VDDD, schematic, with the input stage before
-  the steering mends). The earlier current-mode shifters drew 1.61 mA and
-  1.70 mA in the same deck. The supply current limit applies to normal mode.
+- Test mode draws more than the normal-mode limit, because the ladder takes
+  about 100 uA and a single pair carries the whole tail (see "Supply current
+  in test mode"). The supply current limit applies to normal mode.

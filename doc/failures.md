@@ -224,6 +224,17 @@ low). No device couples CLK to the analog blocks, and the sequencer is static.
 The tester now clocks in 0.7 us bursts around each of its own edges, and the
 pin capacitors are left out (tscan, tt: 4.5 minutes).
 
+Those bursts still held 35 to 50 cycles where the sequencer needs 2 to 9
+rising edges (two for the reset synchroniser, nine for a code change while it
+runs, five for a strobe and three to clear its synchroniser), and 86% of the
+timepoints fell inside them. The tester now clocks exactly those edges after
+each of its own edges, with three spare, 162 cycles in all instead of 890,
+and the strobe is high for two cycles. Every figure of the scan agrees with
+the burst deck's to five or six digits at tt, ss_cold and ff_hot, and the scan
+takes about a third less time (tscan, tt: 227 s before, 146 s after). The
+5 us steps stay, because 2.5 us into a judged step the amplifier's own offset
+is still 4 uV and the selected tail 32 nA from their values at 5 us.
+
 ## Time reversal in Icarus under d_cosim
 
 The first scan with clock bursts printed "time reversal in Icarus Shim VPI"
@@ -503,7 +514,8 @@ VDDA it drives GN to VDDA, so the output pair conducts with the whole supply
 on its gates. The short bench (a follower with OUT held at one rail by a 0 V
 source and the input at the other) read 21.6 mA sourced and 20.7 mA sunk at
 tt and 25.8 and 22.1 mA at ff_hot, but 34.2 and 32.0 mA with fast devices at
--40 C and 3.6 V (short, crossing ff_cold, on commit 1b05711), over the 30 mA
+-40 C and 3.6 V (`signoff sim crossings/amarail.toml short --corner ff_hot
+--at temp=-40` on the circuits of commit 1b05711), over the 30 mA
 row of our own. Three ways of limiting it were tried, each judged by the
 short at that crossing and by the follower's loop gain at 10 Hz at VDDA-0.1 V
 at ff_hot (60.03 dB before, scratch decks from those runs):

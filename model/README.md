@@ -70,6 +70,6 @@ From the CI run on commit e7aa55f (`signoff run signoff/amarail.toml` in a clean
 | sf | -72.31 | -72.72 | 0.41 | 91.46 | 0.979 | 1.194 | 0.945 | 7.8, -8.7 |
 | fs | -72.72 | -72.95 | 0.23 | 91.72 | 0.991 | 1.166 | 0.946 | 7.7, -8.6 |
 
-The dynamic range misses the 100 dB stretch row at every corner. In the 1 s records of `runs/model/summary.txt` the noise alone sits 97.4 to 98.0 dB below full scale, with the 1/f noise of the input stage (147 nV/rtHz at 1 kHz at tt, from the noise table of the CI run on commit 38b4382) as the larger part, and the distortion of the full-scale sine adds -89 to -94 dBFS. The model's UGF is 5 to 7% below the transistors' (5.22 against 5.53 MHz at tt in the same run), because f2 is fitted to the excess phase at the UGF and the real loop has more than two poles. This does not touch the THD, which depends on the loop gain at 10 kHz that Cm reproduces.
+The dynamic range misses the 100 dB stretch row at every corner. In the 1 s records of `runs/model/summary.txt` (`make model-long` on commit c564481) the noise alone sits 96.5 to 97.0 dB below full scale, with the 1/f noise of the input stage (147 nV/rtHz at 1 kHz at tt, from the noise table of the CI run on commit 38b4382) as the larger part, and the distortion of the full-scale sine adds -92.8 to -96.4 dBFS. The model's UGF is 5 to 7% below the transistors' (5.22 against 5.53 MHz at tt in the same run), because f2 is fitted to the excess phase at the UGF and the real loop has more than two poles. This does not touch the THD, which depends on the loop gain at 10 kHz that Cm reproduces.
 
 The open-loop bench's UGF changes far less over the common mode than gm does. With the earlier output pair of half the width (open-loop bench and scratch decks at each corner, not kept), at tt it was 5.03 MHz at 0.1 V and 4.88 MHz at mid-supply, a ratio of 1.03 where gm_flat_max is 1.18, and at the ends of the range at every corner the UGF was 0.98 to 1.07 of its value at mid-supply. The gm table is the one to trust below a few MHz. The open-loop gain times frequency at 100 kHz follows the table's gm ratios within 0.6% at every corner, and with GP and GN held at AC the current into the two gain nodes at 10 kHz is 93.0, 78.8 and 81.2 uS at 0.1 V, 1.65 V and 3.2 V (tt), within 1% of the table. The difference lies near the UGF. Half of the P pair's signal reaches GP through the bottom cascode, the floating source and the top mirror, and at 5 MHz that half arrives 59 degrees late and 10% short. The P pair then delivers 0.87 of its gm to the gain nodes at 5 MHz, against 0.96 for the N pair, which pulls the UGF to 0.86 to 0.90 of gm over Cm at 0.1 V and 0.96 to 0.98 at the top. At mid-supply the bench drives INP alone, so the common mode moves with half the input and the fold term lifts the UGF slightly above gm over Cm. A gm table shaped like the UGF ratio would put the model's THD 1.8 dB from the transistors' at tt instead of 0.3 dB.

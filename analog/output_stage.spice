@@ -30,9 +30,9 @@ xm6 IABN IABN NS VSSA sg13_hv_nmos w=15u l=1u ng=3
 * With OUT shorted the loop drives GP to VSSA and the output PMOS sources
 * 34 mA at ff, -40 C, 3.6 V. xcl1 follows VABN, two NMOS VGS up, and holds
 * GP about one VGS above VSSA against the summing stage's 40 uA pull-down,
-* which leaves 25 mA there. GP never comes within a volt of that floor in
-* normal operation, so the clamp is reverse biased and loads no gain node.
-* xcl2 holds GN below VABP the same way.
+* which leaves 25 mA there. In a closed loop GP stays well above that floor,
+* so the clamp is off and loads no gain node (no loop, THD or slew figure
+* moved when it was added). xcl2 holds GN below VABP the same way.
 xcl1 VDDA VABN GP VSSA sg13_hv_nmos w=5u l=1u ng=1
 xcl2 VSSA VABP GN VDDA sg13_hv_pmos w=10u l=1u ng=1
 

@@ -202,15 +202,17 @@ own measurement code, the model, the flow reader and the sequencer bench's
 script, and the headroom table's reader), the GDS build and the rule check,
 the stock flow on the sequencer, the d_cosim image of the sequencer,
 `signoff run` on `signoff/amarail.toml` and on `signoff/input_stage.toml`,
-and a print of `signoff/pending`. On a clean clone of commit 38dd892 with an
-empty HOME on 8 cores it took 774 s, pytest passed 226 tests, and both
-`signoff run signoff/amarail.toml` and `signoff run signoff/input_stage.toml`
-ended in SIGNOFF PASS. The slowest bench was the test scan with the sequencer
-in d_cosim (219 to 265 s a corner, ss_cold the longest), then the open-loop
-sweep (95 to 118 s a corner). That run gave every figure of this README and
-the datasheet to the printed digits. Its loop figures differ from those of
-the sign-off run on commit c564481 only in the fifth digit, because the loop
-bench's AC sweep now starts at exactly 10 Hz.
+and a print of `signoff/pending`. On a clean clone of commit c106b17 with an
+empty HOME on 8 cores it took 624 s (spec 383 s and faults 155 s of the
+sign-off run), pytest passed 226 tests, both `signoff run
+signoff/amarail.toml` and `signoff run signoff/input_stage.toml` ended in
+SIGNOFF PASS, and the pending list printed its one line. The slowest bench
+was the test scan with the sequencer in d_cosim (144 to 169 s a corner,
+ss_cold the longest), then the open-loop sweep (95 to 122 s a corner) and the
+loop sweep (46 to 55 s). That run gave every figure of this README and the
+datasheet to the printed digits, the same as the sign-off run on commit
+c564481. The clean-clone run on commit 38dd892, before the loop bench was
+seeded and the test scan and step decks were shortened, took 774 s.
 
 ## Known limits
 
@@ -218,8 +220,9 @@ bench's AC sweep now starts at exactly 10 Hz.
   stepping from a cold start at every 50 mV step of the open-loop deck, on
   two grids 25 mV apart, but the margin is thin: with a 1/256 copy of IN into
   the P tail the open-loop grids stayed clean while the follower lost its
-  operating point at 0.1 V and 0.3 V (doc/failures.md). The open-loop bench
-  seeds each point from its neighbour, so its figures do not depend on this.
+  operating point at 0.1 V and 0.3 V (doc/failures.md). The open-loop and
+  loop benches seed each point from its neighbour, so their figures do not
+  depend on this.
 - The test scan runs the sequencer in ngspice through d_cosim. The tester's
   clock runs at 50 MHz only after each of its own edges, for the cycles that
   the sequencer needs to act on that edge and three more, because with a
@@ -245,9 +248,9 @@ bench's AC sweep now starts at exactly 10 Hz.
   moved it by at most 0.9 dB (`doc/failures.md`).
 - The level shifters are latches with no static current, and VDDD carries
   only leakage (at most 19 nA, ff_hot) in every state. In test mode VDDA
-  draws up to @TESTMODE@ in the states that the sequencer holds
-  (`make testmode`, `runs/testmode/`, @TESTMODE_RUN@), the largest with the P
-  pair alone at the mid tap. The ladder takes about 100 uA of that. A line
+  draws up to 493.9 uA at tt and 519.4 uA at ff_hot in the states that the
+  sequencer holds (`make testmode` on commit c564481, `runs/testmode/`), the
+  largest with the P pair alone at the mid tap. The ladder takes about 100 uA of that. A line
   that is high when VDDD collapses stays latched until VDDD returns with the
   line low. The specification limits the supply current in normal mode only.
 - The falling slew rate is a quarter of the rising one (7.21 against

@@ -4,7 +4,7 @@
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 
-BENCHES = balance openloop loop thd offset idd noise follow step startup tscan sequencer flow gm model gates
+BENCHES = balance openloop loop thd offset idd noise follow step startup short tscan sequencer flow gm model gates
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/amarail.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

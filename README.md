@@ -121,7 +121,8 @@ follower at 0.1 V, mid-supply and VDDA-0.1 V (`make headroom` on commit
 c564481, recorded in `runs/headroom/table.md`), where the tree before the
 summing stage's mends had 18.8 mV.
 
-The other recorded runs outside CI were made again on commit c564481 too:
+The other recorded runs outside CI were made again on commit c564481 too.
+Later commits changed the circuits only in a comment of the output stage.
 - `make crossings` runs each block's shortest bench and the short bench at
   six crossings of the specification's ranges, among them fast devices when
   cold at 3.6 V and passives at wcs against fast transistors. Every block

@@ -16,7 +16,8 @@ where `crossings/amarail.toml` is the sign-off configuration with three more
 corners: ss_res_bcs (ss, -40 C, 3.0 V, res and cap bcs), ff_res_wcs (ff,
 105 C, 3.6 V, res and cap wcs) and ff_cold (ff, -40 C, 3.6 V, passives bcs).
 Supply crossings add `--at vdd=...` to a sign-off corner. The whole run took
-8.3 minutes with four runs at once.
+8.3 minutes with four runs at once. Later commits changed the circuits only in
+a comment of the output stage.
 
 | Case | CASE | tail_balance (mV) | loop_ugf (MHz) | loop_pm (deg) | loop_gain_edge (dB) | startup (us) | supply (uA) | ladder (nA) | test_scan (mV) | wrong steps | reset peak (uA) | reset charge (pC) | short, sourced (mA) | short, sunk (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

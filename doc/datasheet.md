@@ -124,7 +124,9 @@ Icarus, or the routed sequencer. Offsets are the mean plus or minus 3 sigma
 of 50 fixed-seed mismatch samples at tt. Every binding row and every row of
 our own is met, and a stretch row is printed and gates nothing.
 `signoff/pending` holds one line, the trimmed-offset variant, which is not
-built yet.
+built yet. Later commits changed the circuits only in a comment of the output
+stage, so these figures and the recorded runs made on commit c564481 stand
+for this tree.
 
 | Row | Limit | Value (worst corner) | Conditions | Source | State |
 |---|---|---|---|---|---|

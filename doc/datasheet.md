@@ -202,9 +202,9 @@ The falling rate is a quarter of the rising one. On a rising step the N
 tail takes the step at once. On a falling step INN follows OUT, so the N tail
 node follows OUT down and the current switch takes the N tail away as OUT
 passes the crossover, while the P tail is set only through the quarter-scale
-square-root chain, which lags by about 100 ns. For about 200 ns the two
-tails together carry only a few microamperes (5.7 uA at least at tt, a
-scratch probe of the tails at the fold nodes), and the Miller capacitors
+square-root chain, which lags by about 100 ns. For about 100 ns the two
+tails together carry under 13 uA (5.7 uA at least at tt, a scratch probe of
+the tails at the fold nodes on commit c564481), and the Miller capacitors
 discharge with that. A slew boost for at least 14 V/us falling at tt is
 planned after the trimmed variant (design failures, "Falling slew a quarter
 of the rising").

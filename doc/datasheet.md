@@ -204,7 +204,8 @@ node follows OUT down and the current switch takes the N tail away as OUT
 passes the crossover, while the P tail is set only through the quarter-scale
 square-root chain, which lags by about 100 ns. For about 100 ns the two
 tails together carry under 13 uA (5.7 uA at least at tt, a scratch probe of
-the tails at the fold nodes on commit c564481), and the Miller capacitors
+the tails at the fold nodes on the circuits of commit 1b05711, before the
+short-circuit clamps, which left both slew rates unchanged), and the Miller capacitors
 discharge with that. A slew boost for at least 14 V/us falling at tt is
 planned after the trimmed variant (design failures, "Falling slew a quarter
 of the rising").

@@ -553,7 +553,8 @@ On a falling step INN follows OUT, so the N tail node follows OUT down and
 the current switch takes the N tail away as OUT passes the crossover. The P
 tail is set only through the quarter-scale square-root chain, which lags by
 about 100 ns. A probe of the tails by KCL at the fold nodes (scratch copy of
-the model's follower deck, tt) shows IN + IP falling from 40 uA to 5.7 uA
+the model's follower deck, tt, on the circuits of commit 1b05711, before the
+short-circuit clamps, which left both slew rates unchanged) shows IN + IP falling from 40 uA to 5.7 uA
 about 150 ns into the step, while the P tail is still 0.6 uA, and IP
 reaching 26 uA only after 300 ns. The Miller capacitors then discharge with
 what little tail current there is.

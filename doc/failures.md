@@ -546,8 +546,8 @@ the limit is tightest where the devices are strongest.
 ## Falling slew a quarter of the rising
 
 A 2 V follower step at tt slews at 28.55 V/us rising and 7.21 V/us falling
-(model, tt, on this circuit; the model bench takes the rate between 20% and
-80% of the step). Before M126 became an NMOS cascode the falling rate was
+(model bench, tt, sign-off run on commit c564481; it takes the rate between
+20% and 80% of the step). Before M126 became an NMOS cascode the falling rate was
 15.17 V/us (design review, section "Review of the steering at its edges").
 On a falling step INN follows OUT, so the N tail node follows OUT down and
 the current switch takes the N tail away as OUT passes the crossover. The P

@@ -7,7 +7,7 @@ added two cases on the pair override and the test scan, and a reading of the
 first cut (netlists, benches, records at five corners and a CI log) added the
 CR cases, and a reading of the amplifier with its model, logic and drawn input
 stage added the RR cases, of which RR-1 to RR-6, RR-9, RR-10 and RR-14 to
-RR-22 are entered here. The table keeps every finding with its failing case, severity, fix,
+RR-22 are entered here, and a reading of the datasheet added DS-1. The table keeps every finding with its failing case, severity, fix,
 and the bench or run that now covers it. Figures in the failing cases are hand estimates from the process
 specification and the kit's model cards unless a run is named.
 
@@ -416,3 +416,9 @@ specification and the kit's model cards unless a run is named.
        current in each held test-mode state (at most 519.4 uA, P only at the
        mid tap, ff_hot), all on commit c564481.
      - `make crossings`, `make offset300`, `make model-long`, `make testmode`
+   * - DS-1
+     - minor
+     - The datasheet called a TEST code under 2 CLK cycles ignored, read
+       gate_voltage_max as the largest gate stress, and named no TBUS meter.
+     - Tester rules, gate-voltage section and row conditions say what holds.
+     - reading

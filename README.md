@@ -62,7 +62,7 @@ are printed as notes.
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
 | step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
 | startup | at most 20 us | 7.34 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
-| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, TBUS read by 1 GOhm and 2 pF, sequencer acting through d_cosim | transistors and RTL | met |
 | model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
@@ -83,7 +83,7 @@ Rows of our own:
 | reset_inp_peak | at most 100 uA | 81.2 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
 | reset_inp_charge | at most 3 pC | 1.26 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
 | model_gm_flat_low / _high | 0.9 to 1.25 | 0.987 (ss_cold) to 1.122 (ff_hot) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
-| gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
+| gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, settled, four operating states | transistors | met |
 | loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
@@ -264,7 +264,11 @@ seeded and the test scan and step decks were shortened, took 774 s.
   probes of the test-mode supply deck it dipped to about -0.46 V at tt and
   -0.53 V at ss_cold in that time, where the switches' junctions begin to
   conduct. It recovers when the tap gate closes, no row
-  judges it, and the multiplexer has not been changed for it.
+  judges it, and the multiplexer has not been changed for it. INP_INT also
+  goes below VSSA while the sequencer changes a test code and under a
+  rail-to-rail input step in normal mode. In each case the off switches can see
+  more than 3.65 V gate to channel for a short time, which no row bounds:
+  gate_voltage_max bounds only the four settled states.
 - The step bench's overshoot is good to about half a point of percentage:
   with a 2.5 ns largest timestep instead of 5 ns it reads 8.09% instead of
   8.66% at ff_hot (scratch run), against the 20% row.

@@ -105,8 +105,9 @@ The tester must observe these rules:
 | STROBE high and low | at least 2 CLK cycles each |
 | First STROBE after a change of TEST | at least 10 CLK cycles later (an earlier edge can be ignored) |
 | STROBE to STROBE | at least 8 CLK cycles (an edge during the two-cycle gap is ignored) |
-| TEST stable before it acts | 2 CLK cycles (a shorter code is ignored) |
+| TEST stable before it acts | 2 CLK cycles (a code held under one cycle is ignored, and one held for one to two cycles can act) |
 | Settling before a TBUS reading | 5 us (the testbench's reading time) |
+| Meter on TBUS | at least 1 GOhm input resistance (the test_scan figure holds for 1 GOhm with 2 pF; a 10 MOhm meter puts the reading error over 1 mV) |
 
 CLK may be stopped between steps, because the sequencer is static. The
 testbench clocks only after each of its own edges, for the cycles that the
@@ -146,7 +147,7 @@ for this tree.
 | follow | at most 10 mV | 0.15 mV (ff_hot) | as above, every corner | transistors | met |
 | step_overshoot | at most 20% | 8.7% (ff_hot) | follower small step at 0.3 V, mid-supply and VDDA-0.3 V | transistors | met |
 | startup | at most 20 us | 7.34 us (sf) | follower settled to 10 mV after VDDA power-up | transistors | met |
-| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, sequencer acting through d_cosim | transistors and RTL | met |
+| test_scan | at most 1 mV | 0.018 mV (sf) | bus reading against the amplifier's own offset, every valid tap and pair code, TBUS read by 1 GOhm and 2 pF, sequencer acting through d_cosim | transistors and RTL | met |
 | model_thd | at most 3 dB | 0.50 dB (ss_cold) | model THD against the transistor transient, same corner | model and transistors | met |
 | sequencer_bench | 0 | 0 failures | RTL against its cycle model, every cycle, directed and 60 000 random cycles | RTL in Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | from reset on, TEST and STROBE unknown during reset | RTL in Icarus | met |
@@ -167,7 +168,7 @@ Rows of our own guard the design's own mechanisms:
 | reset_inp_peak | at most 100 uA | 81.2 uA (ff_hot) | current through INP when RST_N falls at the high tap | transistors and RTL | met |
 | reset_inp_charge | at most 3 pC | 1.26 pC (ff_hot) | charge through INP in the 3 us after that reset | transistors and RTL | met |
 | model_gm_flat_low / _high | 0.9 to 1.25 | 0.987 (ss_cold) to 1.122 (ff_hot) | model's gm into the gain nodes over 0.1 V to VDDA-0.1 V, relative to mid-rail | model | met |
-| gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, four operating states | transistors | met |
+| gate_voltage_max | at most 3.65 V | 3.603 V (ff_hot) | largest gate-to-channel voltage, settled, four operating states | transistors | met |
 | loop_pm_edge | at least 45 deg | 66.4 deg (ff_hot) | follower loop phase margin at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | loop_gain_edge | at least 60 dB | 60.03 dB (ff_hot) | follower loop gain at 10 Hz at 0.1 V and VDDA-0.1 V, the lower | transistors | met |
 | openloop_gain_min | at least 75 dB | 86.1 dB (ff_hot) | least open-loop DC gain over the input CM sweep, OUT at mid-supply | transistors | met |
@@ -392,7 +393,10 @@ Inner nodes of an off series stack float and can sit above VDDA or below VSSA
 after the control lines switch. The pin-request and tap-request gates of the
 interlocks show this in test mode: at VDDA = 3.3 V (tt, sf, fs) four of their
 devices see up to 3.45 V (tt) and 3.47 V (fs), and at ff_hot the largest is
-3.603 V. The row gate_voltage_max bounds this at 3.65 V.
+3.603 V. The row gate_voltage_max bounds the settled states at 3.65 V.
+While the sequencer enters or changes a test code, and under a rail-to-rail
+input step in normal mode, INP_INT goes below VSSA and the off switches see
+more than 3.65 V for a short time, which no row bounds.
 
 ## Curves
 

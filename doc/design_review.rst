@@ -418,7 +418,7 @@ specification and the kit's model cards unless a run is named.
      - `make crossings`, `make offset300`, `make model-long`, `make testmode`
    * - DS-1
      - minor
-     - The datasheet called a TEST code under 2 CLK cycles ignored, read
+     - The datasheet called a TEST code under 2 CLK cycles ignored, gave
        gate_voltage_max as the largest gate stress, and named no TBUS meter.
      - Tester rules, gate-voltage section and row conditions say what holds.
      - reading

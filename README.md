@@ -122,7 +122,9 @@ c564481, recorded in `runs/headroom/table.md`), where the tree before the
 summing stage's mends had 18.8 mV.
 
 The other recorded runs outside CI were made again on commit c564481 too.
-Later commits changed the circuits only in a comment of the output stage.
+Later commits changed the circuits only in a comment of the output stage
+(f03cfe2), so `runs/crossings/`, `runs/headroom/`, `runs/model/`,
+`runs/offset/` and `runs/testmode/` stand for this tree and are not stale.
 - `make crossings` runs each block's shortest bench and the short bench at
   six crossings of the specification's ranges, among them fast devices when
   cold at 3.6 V and passives at wcs against fast transistors. Every block
@@ -266,8 +268,9 @@ seeded and the test scan and step decks were shortened, took 774 s.
   conduct. It recovers when the tap gate closes, no row
   judges it, and the multiplexer has not been changed for it. INP_INT also
   goes below VSSA while the sequencer changes a test code and under a
-  rail-to-rail input step in normal mode. In each case the off switches can see
-  more than 3.65 V gate to channel for a short time, which no row bounds:
+  rail-to-rail input step in normal mode. Then the off switches, and on a
+  change of code also the input stage's copy mirror, can see more than
+  3.65 V gate to channel for a short time, which no row bounds:
   gate_voltage_max bounds only the four settled states.
 - The step bench's overshoot is good to about half a point of percentage:
   with a 2.5 ns largest timestep instead of 5 ns it reads 8.09% instead of
